@@ -1,0 +1,17 @@
+CONFIG := signoff/maglessbalun.toml
+BENCHES := ac noise psrr loop startup function
+PYTHON ?= python3
+
+.PHONY: setup tt test signoff
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+tt:
+	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
