@@ -2,7 +2,7 @@ CONFIG := signoff/maglessbalun.toml
 BENCHES := ac noise psrr loop startup function
 PYTHON ?= python3
 
-.PHONY: setup tt test signoff
+.PHONY: setup tt test signoff mismatch
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -15,3 +15,6 @@ test:
 
 signoff:
 	signoff run $(CONFIG)
+
+mismatch:
+	$(PYTHON) scripts/mismatch.py --config $(CONFIG)

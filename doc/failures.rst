@@ -47,3 +47,16 @@ committed): the M2 finger width (10 um fingers gave 7.34 dB, 5 um 7.51 dB and
 count), gm1'/I1 and n (M1 of 100 to 200 um, n of 2 to 4, 3.9 to 6.8 mA) and
 the load drop (6 to 8 units, ild of 200 to 260 uA). The best point reached
 6.9 dB, with the imbalance or phase out of its limit. The row stays open.
+
+Supply ripple on vb1
+--------------------
+
+The first psrr run gave 14.6 dB at tt (8.9 dB worst over the mismatch
+samples of all corners). OUTP followed vdd by 0.72 and OUTN by 0.90. vb1 was
+found to carry 0.13 of the ripple. It came from the drain capacitance of the
+icg mirror through a 5 kohm filter, and from the drain-gate capacitance of M1,
+M2c and the replicas, whose drains follow vdd, into a 1.35 pF cap. The M1 gate
+then turned it into OUTP ripple with the gain of the CG stage. The filter
+resistor was raised to about 55 kohm and a second RC section was added for the
+M1 gate alone (2 pF on vb1, 4 pF on the M1 gate). vb1 now carries 0.02 of the
+ripple and psrr is 23.6 dB at tt without mismatch, still short of 26 dB.

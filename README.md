@@ -1,0 +1,161 @@
+# maglessbalun
+
+maglessbalun is an inductorless single-ended-to-differential low-noise amplifier
+for a 3.1 to 4.8 GHz UWB ranging receiver, on IHP SG13G2. A common-gate (CG)
+stage sets the 50-ohm match and drives OUTP in phase with the input. A cascoded
+common-source (CS) stage, AC-coupled from the input, drives OUTN in antiphase.
+The channel noise of the CG device appears in phase at both outputs and drops
+out of OUTP - OUTN. The loads are sg13_lv_pmos devices in triode, biased where
+the incremental resistance exceeds the DC resistance. A constant-gm bias feeds
+every block, and a replica loop holds the CS current at n = 2 times the CG
+current.
+
+```
+            vdd ──────────────┬────────────────────────┬─────────
+                        triode_load R1           triode_load R2 = R1/2
+                              │ outp ──► mixer         │ outn ──► mixer
+                         M1 (CG, gate vg1)        M2c (cascode, gate vb1)
+                              │                        │
+ 50 ohm ── dc block ── rfin ──┼── Cc (cap_cmim) ──── M2 (CS) ◄── rhigh ◄── loop
+                              │                                             ▲
+                          Rb (rppd)         replica_loop: CG and CS replicas at 1/4,
+                              │             five-transistor OTA equalises their drains
+            vss ──────────────┴── bias_gm: beta multiplier and start-up, icg ild iota
+```
+
+This is a first cut in transistors. Every block is a hand-written SPICE
+subcircuit of kit devices, and every figure below comes from the schematic.
+Nothing has been drawn or extracted yet, and the Verilog-A model is not built.
+
+## Blocks
+
+| Cell | Ports | Contents |
+|---|---|---|
+| cg_stage | outp rfin vb1 icg vss | M1 (100 um / 0.2 um), Rb of 300 ohm, the vb1 reference (M1/10 over 10 Rb, fed by icg) and a two-section RC filter to the M1 gate |
+| cs_stage | outn rfin vctl vb1 vss | M2 and its cascode M2c (120 um / 0.13 um each), Cc of 2 pF, rhigh of about 28 kohm from vctl |
+| triode_load | vdd vss outp outn repcg repcs ild | R1 of twelve 1.5 um units, R2 of 24, replica loads at 1/4, the diode unit sunk by ild, the gate line decoupled to vdd |
+| replica_loop | vdd vss vb1 repcg repcs iota loopa loopb | CG and CS replicas at 1/4, a five-transistor OTA with a thick-oxide input pair, 2 pF compensation |
+| bias_gm | vdd vss icg ild iota | cascoded beta multiplier with an rppd resistor, start-up, output mirrors |
+| lna_core | vdd vss rfin outp outn icg ild iota loopa loopb | the four leaves above, with estimated wire loads |
+| maglessbalun | vdd vss rfin outp outn | lna_core and bias_gm, with loopa and loopb joined |
+
+`mixer_load` is a bench cell: one sg13_lv_nmos (10 um / 0.13 um, 4 fingers) on
+each output, standing for the RF transconductor of a Gilbert mixer.
+
+## Results
+
+All figures are from the schematic, made by `signoff run
+signoff/maglessbalun.toml` on the tree of this commit. The corners are tt
+(1.2 V, 27 C), ss_hot (1.08 V, 125 C, passives wcs), ss_cold (1.08 V, -40 C,
+wcs) and ff_cold (1.32 V, -40 C, bcs).
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| nf (dB) | at most 4.5 | 7.66 | 8.45 | 7.15 | 7.16 | open |
+| gain (dB) | at least 13 | 13.57 | 14.59 | 13.94 | 12.58 | open at ff_cold |
+| s11 (dB) | at most -9 | -12.71 | -11.04 | -10.74 | -14.14 | met |
+| imbalance (dB) | -1 to 1 | +0.33 | -1.32 | +0.08 | +1.64 | open |
+| phase (deg) | 170 to 190 | 186.7 | 191.1 | 193.6 | 186.5 | open |
+| psrr, worst of 20 samples (dB) | at least 26 | 22.3 | 15.8 | 16.0 | 26.0 | open |
+| loop_pm (deg) | at least 50 | 84.2 | 80.3 | 77.7 | 86.7 | met |
+| power (mW) | at most 20 | 5.02 | | | | met |
+| function gain at 4 GHz (dB) | at least 13 | 14.37 | 15.63 | 15.28 | 13.23 | met |
+| startup_time (us) | at most 20 | 58.9 | 76.9 | 68.8 | 63.9 | open |
+| startup_level | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | met |
+| imbalance, 20 samples at ss_hot (dB) | -1 to 1 | | -2.47 | | | open |
+| model_gain (dB) | -1 to 1 | | | | | not built |
+
+The startup_time row is missed on the 1 ms ramp only, because the idle current
+still follows vdd by more than 2 percent between 90 and 100 percent of the
+ramp. The 1 us ramp settles within 4.4 us at every corner. Every open row, with
+its reason, is listed in `signoff/pending`, and the design failures met so far
+are in `doc/failures.rst`.
+
+### Noise cancelling
+
+The contribution table at 4 GHz, tt, from `signoff sim
+signoff/maglessbalun.toml noise --corner tt` on the schematic. Each column is
+the share of the total output noise at that output.
+
+| Source | OUTP | OUTN | OUTP - OUTN |
+|---|---|---|---|
+| 50-ohm source | 12.1 % | 9.1 % | 19.9 % |
+| CG device M1 | 36.8 % | 4.5 % | 7.4 % |
+| CS device M2 | 0.6 % | 47.0 % | 24.8 % |
+| cascode M2c | 0.0 % | 3.4 % | 2.2 % |
+| load R1 | 48.4 % | 0.3 % | 24.1 % |
+| load R2 | 0.0 % | 34.2 % | 18.4 % |
+| Rb | 1.9 % | 1.4 % | 3.2 % |
+| spot noise figure | 9.56 dB | 10.81 dB | 7.39 dB |
+
+The CG device is the second largest source at OUTP alone and falls to 7.4
+percent at the differential output. Relative to the source, its noise power
+drops from 3.0 to 0.37 times the source's, a suppression of 9 dB, inside the
+8 to 11 dB that the residual (2 Rs / (Rs + Rb))^2 leads one to expect. The noise figure is held up by the
+CS device, whose gate resistance in the kit's RF model gives about half of its
+share, and by the two triode loads.
+
+### Triode loads
+
+The ac bench prints each load's DC and incremental resistance. From the same
+`signoff run`, schematic, nominal sample:
+
+| Corner | R1 VSD (V) | R1 Rdc (ohm) | R1 Rinc (ohm) | Rinc/Rdc |
+|---|---|---|---|---|
+| tt | 0.221 | 215 | 350 | 1.62 |
+| ss_hot | 0.326 | 275 | 549 | 2.00 |
+| ss_cold | 0.228 | 369 | 819 | 2.22 |
+| ff_cold | 0.167 | 176 | 263 | 1.49 |
+
+### Mismatch at tt
+
+`make mismatch` runs the ac and noise benches with 20 fixed-seed mismatch
+samples at tt and writes `doc/mismatch_tt.md` and `doc/mismatch_tt.csv`. The
+present record, from the schematic, has gain missing its limit in 3 samples,
+imbalance in 7, phase in 3 and the noise figure in all 20.
+
+## Set-up and use
+
+The project needs these tools on the machine:
+
+- `signoff`, the project's sign-off command (`signoff help`). Only its last
+  line SIGNOFF PASS means signed off. SIGNOFF OPEN means that every failing
+  item is on the pending list, which is not a sign-off.
+- ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`.
+- Python 3.11 with the packages in `requirements.txt`.
+
+On a fresh machine, one command runs the main job (every bench of the LNA at
+tt), and one passes the tests:
+
+    make setup tt
+    make setup test
+
+`make signoff` runs the whole sign-off of every corner and mismatch set.
+`.ci/run` installs what it uses, runs the tests and `signoff run` on each
+configuration in `signoff/`, and prints `signoff/pending`.
+
+A whole `signoff run signoff/maglessbalun.toml` took 20 s of wall time and
+2.2 CPU minutes on 8 cores (4 corners, 100 mismatch runs and the fault rerun),
+on the schematic.
+
+## Verification
+
+| Bench | Analysis | Figures |
+|---|---|---|
+| ac | .ac 1.5 to 10 GHz | gain_min_db, s11_max_db, imbalance_db, phase_deg, each load's Rdc and Rinc |
+| noise | .noise to OUTP - OUTN, 3.1 to 4.8 GHz | nf_max_db, and the contribution table at 4 GHz |
+| psrr | .ac at 100 MHz on vdd | psrr_db |
+| loop | .ac with Tian's probe on loopa-loopb | pm_deg, ugf_mhz |
+| startup | .tran from vdd ramps of 1 us and 1 ms, and a reference forced live | settle_us, idd_ratio, idd_ma, idd_ref_ma |
+| function | .tran from a vdd ramp, then a 4 GHz tone | gain_db, power_mw |
+| bias | .tran of bias_gm alone with stand-in loads | the three bias currents and their headroom |
+
+Every bench drives rfin from a 50-ohm port through a 100 pF DC block, loads
+each output with a `mixer_load` on its own supply, and feeds vdd from `{vdd}`.
+The source resistor of the noise bench is held at 290 K. The planted fault
+`tests/faults/no_startup.patch` disconnects the start-up injector, and must
+fail the startup_level row. It does at the corners below 125 C, where the
+bias needs its start-up, which signoff's faults check confirms.
+
+The design review of the plan, with the case that covers each finding, is in
+`doc/design_review.rst`.
