@@ -10,7 +10,7 @@ xrb4 rb3 vss vss rppd w=4u l=4.3u b=0 ; Rb unit
 
 * cs replica at 1/4
 xm2r cas loopb vss vss sg13_lv_nmos w=30u l=0.13u ng=3 rfmode=1 ; M2/4, M2's 10 um fingers
-xm2cr repcs vb1 cas vss sg13_lv_nmos w=30u l=0.13u ng=3 rfmode=1 ; M2c/4
+xm2cr repcs vb1 cas vss sg13_lv_nmos w=20u l=0.13u ng=2 rfmode=1 ; M2c/4, the ratio must stay exactly that of M2 so the two drains sit alike
 
 * ota
 * the pair is thick-oxide because xmib's gate (repcg) sits up to 0.6 V above its drain

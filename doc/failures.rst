@@ -30,11 +30,12 @@ Noise figure far above its limit
 --------------------------------
 
 The first sizing (M1 100 um / 0.2 um at 1 mA, M2 120 um / 0.13 um at 2 mA,
-n = 2, loads at Rinc/Rdc about 1.6) gives NF of 7.7 dB at tt and 8.5 dB at
-ss_hot, against 4.5 dB. At 4 GHz the differential noise is shared by the CS
-device (25 percent, of which about half is the gate resistance that the kit's
-RF model adds), the two loads (42 percent), the source (20 percent) and the
-CG device (7 percent, down from 35 percent at OUTP alone). The load term is
+n = 2, loads at Rinc/Rdc about 1.6) gives NF of 7.73 dB at tt and 8.55 dB at
+ss_hot, against 4.5 dB (`signoff run`, schematic, with the cells of this
+commit). At 4 GHz the differential noise is shared by the CS device (25
+percent, of which about half is the gate resistance that the kit's RF model
+adds), the two loads (43 percent), the source (20 percent) and the CG device
+(7 percent, down from 37 percent at OUTP alone). The load term is
 about three times the estimate of the plan because the plan's expression leaves
 out the factor 1/(1 - eta/2) between the drop and gd0, and because the kit
 multiplies the PMOS channel noise by 1.85. With rppd loads of the same DC drop
@@ -59,4 +60,35 @@ M2c and the replicas, whose drains follow vdd, into a 1.35 pF cap. The M1 gate
 then turned it into OUTP ripple with the gain of the CG stage. The filter
 resistor was raised to about 55 kohm and a second RC section was added for the
 M1 gate alone (2 pF on vb1, 4 pF on the M1 gate). vb1 now carries 0.02 of the
-ripple and psrr is 23.6 dB at tt without mismatch, still short of 26 dB.
+ripple and psrr was 23.6 dB at tt without mismatch, still short of 26 dB. The
+M1 gate still carries 0.01 of the ripple through the drain-gate capacitance of
+M1 itself, which the CG stage turns into about 0.05 at OUTP, and OUTP follows
+vdd by 0.94 against 0.99 at OUTN. A cascode on the CG device would remove both
+paths and is the next candidate.
+
+Phase at the slow corners
+-------------------------
+
+After the gate filter was added the phase reached 193.6 deg at ss_cold and
+191.1 deg at ss_hot. The CS path lagged by more than the longer OUTP time
+constant gave back. M2c was cut from 120 um to 80 um, which shortens the
+time constant of the cascode node, and its replica was cut to 20 um with it.
+The phase is now 181.7 to 187.7 deg at the four corners. A first try cut M2c
+alone, which left the replica at a ratio of 1/2.7 instead of 1/4. The replica
+loop then held a different current density in M2 and its replica, and the
+imbalance moved by 0.4 dB at tt. Widening M2 by 8 percent to correct it moved
+the imbalance by a further 1.2 dB for the same reason, because near saturation
+the triode loads turn every current error into a gain error. Both replica
+ratios are therefore kept exact.
+
+Idle current follows the supply
+-------------------------------
+
+startup_time is 59 to 77 us on the 1 ms ramp at every corner, against 20 us.
+The current still follows vdd after vdd has passed 90 percent. At tt a step of
+vdd from 1.2 V to 1.104 V lowers the supply current by 4.0 percent. The bias
+core falls by 2.6 percent, icg with it, I1 by a further 1.1 percent through
+the drain conductance of M1, and ild by 8.1 percent. The row needs the current
+within 2 percent at 92 percent of vdd, so the line sensitivity must come down
+by about half, most of it in the PMOS mirrors of the bias core. This is not
+done yet.

@@ -32,7 +32,7 @@ Nothing has been drawn or extracted yet, and the Verilog-A model is not built.
 | Cell | Ports | Contents |
 |---|---|---|
 | cg_stage | outp rfin vb1 icg vss | M1 (100 um / 0.2 um), Rb of 300 ohm, the vb1 reference (M1/10 over 10 Rb, fed by icg) and a two-section RC filter to the M1 gate |
-| cs_stage | outn rfin vctl vb1 vss | M2 and its cascode M2c (120 um / 0.13 um each), Cc of 2 pF, rhigh of about 28 kohm from vctl |
+| cs_stage | outn rfin vctl vb1 vss | M2 (120 um / 0.13 um) and its cascode M2c (80 um / 0.13 um), Cc of 2 pF, rhigh of about 28 kohm from vctl |
 | triode_load | vdd vss outp outn repcg repcs ild | R1 of twelve 1.5 um units, R2 of 24, replica loads at 1/4, the diode unit sunk by ild, the gate line decoupled to vdd |
 | replica_loop | vdd vss vb1 repcg repcs iota loopa loopb | CG and CS replicas at 1/4, a five-transistor OTA with a thick-oxide input pair, 2 pF compensation |
 | bias_gm | vdd vss icg ild iota | cascoded beta multiplier with an rppd resistor, start-up, output mirrors |
@@ -51,18 +51,18 @@ wcs) and ff_cold (1.32 V, -40 C, bcs).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| nf (dB) | at most 4.5 | 7.66 | 8.45 | 7.15 | 7.16 | open |
-| gain (dB) | at least 13 | 13.57 | 14.59 | 13.94 | 12.58 | open at ff_cold |
-| s11 (dB) | at most -9 | -12.71 | -11.04 | -10.74 | -14.14 | met |
-| imbalance (dB) | -1 to 1 | +0.33 | -1.32 | +0.08 | +1.64 | open |
-| phase (deg) | 170 to 190 | 186.7 | 191.1 | 193.6 | 186.5 | open |
-| psrr, worst of 20 samples (dB) | at least 26 | 22.3 | 15.8 | 16.0 | 26.0 | open |
-| loop_pm (deg) | at least 50 | 84.2 | 80.3 | 77.7 | 86.7 | met |
+| nf (dB) | at most 4.5 | 7.73 | 8.55 | 7.48 | 7.29 | open |
+| gain (dB) | at least 13 | 13.74 | 15.08 | 14.10 | 12.48 | open at ff_cold |
+| s11 (dB) | at most -9 | -12.69 | -11.01 | -10.70 | -14.13 | met |
+| imbalance (dB) | -1 to 1 | +0.22 | -1.91 | +0.12 | +2.03 | open |
+| phase (deg) | 170 to 190 | 181.7 | 185.7 | 187.7 | 182.2 | met |
+| psrr, worst of 20 samples (dB) | at least 26 | 21.8 | 15.6 | 16.7 | 25.8 | open |
+| loop_pm (deg) | at least 50 | 84.8 | 80.9 | 80.0 | 87.8 | met |
 | power (mW) | at most 20 | 5.02 | | | | met |
-| function gain at 4 GHz (dB) | at least 13 | 14.37 | 15.63 | 15.28 | 13.23 | met |
-| startup_time (us) | at most 20 | 58.9 | 76.9 | 68.8 | 63.9 | open |
+| function gain at 4 GHz (dB) | at least 13 | 14.45 | 16.01 | 15.32 | 13.07 | met |
+| startup_time (us) | at most 20 | 58.9 | 76.9 | 68.6 | 63.8 | open |
 | startup_level | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | met |
-| imbalance, 20 samples at ss_hot (dB) | -1 to 1 | | -2.47 | | | open |
+| imbalance, 20 samples at ss_hot (dB) | -1 to 1 | | -3.21 | | | open |
 | model_gain (dB) | -1 to 1 | | | | | not built |
 
 The startup_time row is missed on the 1 ms ramp only, because the idle current
@@ -73,24 +73,24 @@ are in `doc/failures.rst`.
 
 ### Noise cancelling
 
-The contribution table at 4 GHz, tt, from `signoff sim
-signoff/maglessbalun.toml noise --corner tt` on the schematic. Each column is
+The contribution table at 4 GHz, tt, printed by the noise bench in the same
+`signoff run`, on the schematic. Each column is
 the share of the total output noise at that output.
 
 | Source | OUTP | OUTN | OUTP - OUTN |
 |---|---|---|---|
-| 50-ohm source | 12.1 % | 9.1 % | 19.9 % |
-| CG device M1 | 36.8 % | 4.5 % | 7.4 % |
-| CS device M2 | 0.6 % | 47.0 % | 24.8 % |
-| cascode M2c | 0.0 % | 3.4 % | 2.2 % |
-| load R1 | 48.4 % | 0.3 % | 24.1 % |
-| load R2 | 0.0 % | 34.2 % | 18.4 % |
-| Rb | 1.9 % | 1.4 % | 3.2 % |
-| spot noise figure | 9.56 dB | 10.81 dB | 7.39 dB |
+| 50-ohm source | 12.1 % | 8.7 % | 19.6 % |
+| CG device M1 | 36.8 % | 4.3 % | 6.8 % |
+| CS device M2 | 0.6 % | 46.2 % | 24.8 % |
+| cascode M2c | 0.1 % | 3.4 % | 2.3 % |
+| load R1 | 48.4 % | 0.3 % | 23.4 % |
+| load R2 | 0.0 % | 35.7 % | 19.9 % |
+| Rb | 1.9 % | 1.4 % | 3.1 % |
+| spot noise figure | 9.56 dB | 11.00 dB | 7.47 dB |
 
-The CG device is the second largest source at OUTP alone and falls to 7.4
+The CG device is the second largest source at OUTP alone and falls to 6.8
 percent at the differential output. Relative to the source, its noise power
-drops from 3.0 to 0.37 times the source's, a suppression of 9 dB, inside the
+drops from 3.0 to 0.35 times the source's, a suppression of 9 dB, inside the
 8 to 11 dB that the residual (2 Rs / (Rs + Rb))^2 leads one to expect. The noise figure is held up by the
 CS device, whose gate resistance in the kit's RF model gives about half of its
 share, and by the two triode loads.
@@ -111,8 +111,9 @@ The ac bench prints each load's DC and incremental resistance. From the same
 
 `make mismatch` runs the ac and noise benches with 20 fixed-seed mismatch
 samples at tt and writes `doc/mismatch_tt.md` and `doc/mismatch_tt.csv`. The
-present record, from the schematic, has gain missing its limit in 3 samples,
-imbalance in 7, phase in 3 and the noise figure in all 20.
+present record, from the schematic, has gain missing its limit in 2 samples,
+imbalance in 7 and the noise figure in all 20. S11 and phase hold in every
+sample.
 
 ## Set-up and use
 
@@ -134,8 +135,8 @@ tt), and one passes the tests:
 `.ci/run` installs what it uses, runs the tests and `signoff run` on each
 configuration in `signoff/`, and prints `signoff/pending`.
 
-A whole `signoff run signoff/maglessbalun.toml` took 20 s of wall time and
-2.2 CPU minutes on 8 cores (4 corners, 100 mismatch runs and the fault rerun),
+A whole `signoff run signoff/maglessbalun.toml` took 25 s of wall time and
+2.7 CPU minutes on 8 cores (4 corners, 100 mismatch runs and the fault rerun),
 on the schematic.
 
 ## Verification
