@@ -11,5 +11,6 @@ xcb vb1 vss cap_cmim w=36u l=36u ; 2 pF, holds vb1 against the drain-gate coupli
 
 * M1 gate
 xrg vb1 vg1 vss rhigh w=0.5u l=20u b=0 ; second filter section, so M1 sees only its own drain-gate coupling
+xwg1 vg1 vss cparasitic c=5f ; gate wiring of M1
 xcg vg1 vss cap_cmim w=52u l=52u ; 4 pF, rf ground for the M1 gate
 .ends

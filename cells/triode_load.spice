@@ -7,4 +7,7 @@ xlr2 repcs gate vdd vdd sg13_lv_pmos w=9u l=0.13u ng=6 ; R2 replica at 1/4
 xld ild ild vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; one unit as a diode, ild sets VSD/Vov of the loads
 xrg ild gate vss rhigh w=0.5u l=2u b=0 ; isolates the diode from the gate line
 xcg gate vdd cap_cmim w=20u l=20u ; 0.6 pF, the gate line follows vdd
+
+* estimated wire load
+xwg gate vss cparasitic c=10f ; gate line across 46 load fingers
 .ends

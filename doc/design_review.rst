@@ -31,21 +31,27 @@ listed in ``signoff/pending``.
        vdd and M1 at L = 0.13 um, OUTP - OUTN carries 0.08 to 0.16 of the
        ripple, 16 to 22 dB against 26 dB.
      - fatal
-     - The cascode gate is on vb1, M1 has L = 0.2 um, and the supply gains of
-       the two outputs are equalised.
+     - The cascode gate is on vb1 and M1 has L = 0.2 um. Simulation then
+       showed vb1 itself carrying 0.13 of the ripple, which a two-section
+       filter cut to 0.02. OUTP still follows vdd by 0.94 against 0.99 at
+       OUTN. Open.
      - ``psrr``, 20 mismatch samples at every corner
    * - DR3
      - The phase budget had no room for the cascode node of the CS stage
        (7 to 8 degrees at 4 GHz).
      - serious
-     - OUTP is given the longer output time constant to cancel the lag.
+     - OUTP keeps the longer output time constant, and the cascode M2c is
+       two thirds of M2 to shorten the lag of its node. The phase is 181.7 to
+       187.7 deg at the four corners on the schematic.
      - ``phase`` at every corner
    * - DR4
      - The balance rule left out gmb1, the Cc divider and the output
        resistance of M1, a net error of +0.7 to +1.5 dB.
      - serious
-     - M2 is sized from a sweep at 4 GHz for equal output amplitudes, and the
-       replica loop sets only the current ratio.
+     - M2 was sized from tt runs at 4 GHz for equal output amplitudes, and
+       the replica loop sets only the current ratio, with both replica ratios
+       kept exact. The balance holds at tt and ss_cold but not yet at ss_hot
+       and ff_cold, where the load bias moves. Open.
      - ``imbalance`` at every corner
    * - DR5
      - Triode loads turn main-to-replica current mismatch into gain imbalance,
@@ -105,7 +111,9 @@ listed in ``signoff/pending``.
        give at VSD/Vov of 0.5, and the imbalance row has no mismatch samples,
        so noise could be bought with balance.
      - serious
-     - Confirmed by simulation: with the load gate at 0.1 V the drop at
-       Rinc/Rdc = 1.5 is 0.27 V at tt and 0.21 V at ss_hot. The imbalance row
-       with 20 mismatch samples at ss_hot is not added yet.
-     - pending
+     - Confirmed by simulation of a single load: with its gate at 0.1 V the
+       drop at Rinc/Rdc = 1.5 is 0.27 V at tt and 0.21 V at ss_hot. In the
+       whole circuit the loads sit at Rinc/Rdc of 2.0 at ss_hot. An imbalance
+       row with 20 mismatch samples at ss_hot is added to the project's
+       configuration and is missed (-3.2 dB worst).
+     - ``imbalance_mismatch_ss_hot``, open

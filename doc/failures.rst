@@ -30,7 +30,7 @@ Noise figure far above its limit
 --------------------------------
 
 The first sizing (M1 100 um / 0.2 um at 1 mA, M2 120 um / 0.13 um at 2 mA,
-n = 2, loads at Rinc/Rdc about 1.6) gives NF of 7.73 dB at tt and 8.55 dB at
+n = 2, loads at Rinc/Rdc about 1.6) gives NF of 7.74 dB at tt and 8.56 dB at
 ss_hot, against 4.5 dB (`signoff run`, schematic, with the cells of this
 commit). At 4 GHz the differential noise is shared by the CS device (25
 percent, of which about half is the gate resistance that the kit's RF model
@@ -92,3 +92,19 @@ the drain conductance of M1, and ild by 8.1 percent. The row needs the current
 within 2 percent at 92 percent of vdd, so the line sensitivity must come down
 by about half, most of it in the PMOS mirrors of the bias core. This is not
 done yet.
+
+Cascode on the CG device, tried and set aside
+---------------------------------------------
+
+A cascode on M1 (40 um / 0.13 um, gate on vdd through a 55 kohm and 2 pF
+filter, with a matching cascode on the CG replica) raised psrr at tt from 23.0
+to 33.8 dB and at ss_hot from 17 to 29.1 dB, nominal sample, and brought the
+phase to 178 deg at tt. It also raised the gain of the CG path, because the
+output resistance of M1 no longer loaded OUTP, and the imbalance went to
++2.4 dB at tt. A wider M2 at the same current (160 um) recovered only 0.3 dB,
+since gm2/I2 saturates near 11 /V while the balance asks for the gm1'/I1 of
+M1 (about 15 /V). Moving M1 to a higher current density (80 um at 1.3 mA)
+with wider loads dropped the gain to 12.3 dB at tt and 9.2 dB at ss_hot before
+the load bias was retuned. The change was reverted. The balance of the two
+paths has to be set again around the cascode, by the current densities of M1
+and M2, before it can land.

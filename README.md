@@ -51,23 +51,23 @@ wcs) and ff_cold (1.32 V, -40 C, bcs).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| nf (dB) | at most 4.5 | 7.73 | 8.55 | 7.48 | 7.29 | open |
-| gain (dB) | at least 13 | 13.74 | 15.08 | 14.10 | 12.48 | open at ff_cold |
-| s11 (dB) | at most -9 | -12.69 | -11.01 | -10.70 | -14.13 | met |
-| imbalance (dB) | -1 to 1 | +0.22 | -1.91 | +0.12 | +2.03 | open |
-| phase (deg) | 170 to 190 | 181.7 | 185.7 | 187.7 | 182.2 | met |
-| psrr, worst of 20 samples (dB) | at least 26 | 21.8 | 15.6 | 16.7 | 25.8 | open |
+| nf (dB) | at most 4.5 | 7.74 | 8.56 | 7.49 | 7.31 | open |
+| gain (dB) | at least 13 | 13.73 | 15.07 | 14.09 | 12.47 | open at ff_cold |
+| s11 (dB) | at most -9 | -12.58 | -10.91 | -10.61 | -14.01 | met |
+| imbalance (dB) | -1 to 1 | +0.24 | -1.90 | +0.13 | +2.05 | open |
+| phase (deg) | 170 to 190 | 181.7 | 185.8 | 187.7 | 182.2 | met |
+| psrr, worst of 20 samples (dB) | at least 26 | 21.7 | 15.6 | 16.1 | 25.4 | open |
 | loop_pm (deg) | at least 50 | 84.8 | 80.9 | 80.0 | 87.8 | met |
 | power (mW) | at most 20 | 5.02 | | | | met |
-| function gain at 4 GHz (dB) | at least 13 | 14.45 | 16.01 | 15.32 | 13.07 | met |
-| startup_time (us) | at most 20 | 58.9 | 76.9 | 68.6 | 63.8 | open |
+| function gain at 4 GHz (dB) | at least 13 | 14.44 | 16.00 | 15.31 | 13.06 | met |
+| startup_time (us) | at most 20 | 59.5 | 76.9 | 68.9 | 63.1 | open |
 | startup_level | 0.95 to 1.05 | 1.000 | 1.000 | 1.000 | 1.000 | met |
-| imbalance, 20 samples at ss_hot (dB) | -1 to 1 | | -3.21 | | | open |
+| imbalance, 20 samples at ss_hot (dB) | -1 to 1 | | -3.20 | | | open |
 | model_gain (dB) | -1 to 1 | | | | | not built |
 
 The startup_time row is missed on the 1 ms ramp only, because the idle current
 still follows vdd by more than 2 percent between 90 and 100 percent of the
-ramp. The 1 us ramp settles within 4.4 us at every corner. Every open row, with
+ramp. The 1 us ramp settles within 4.9 us at every corner. Every open row, with
 its reason, is listed in `signoff/pending`, and the design failures met so far
 are in `doc/failures.rst`.
 
@@ -79,14 +79,14 @@ the share of the total output noise at that output.
 
 | Source | OUTP | OUTN | OUTP - OUTN |
 |---|---|---|---|
-| 50-ohm source | 12.1 % | 8.7 % | 19.6 % |
-| CG device M1 | 36.8 % | 4.3 % | 6.8 % |
+| 50-ohm source | 12.1 % | 8.6 % | 19.5 % |
+| CG device M1 | 36.9 % | 4.3 % | 6.8 % |
 | CS device M2 | 0.6 % | 46.2 % | 24.8 % |
 | cascode M2c | 0.1 % | 3.4 % | 2.3 % |
 | load R1 | 48.4 % | 0.3 % | 23.4 % |
-| load R2 | 0.0 % | 35.7 % | 19.9 % |
+| load R2 | 0.0 % | 35.7 % | 20.0 % |
 | Rb | 1.9 % | 1.4 % | 3.1 % |
-| spot noise figure | 9.56 dB | 11.00 dB | 7.47 dB |
+| spot noise figure | 9.56 dB | 11.02 dB | 7.48 dB |
 
 The CG device is the second largest source at OUTP alone and falls to 6.8
 percent at the differential output. Relative to the source, its noise power
@@ -135,8 +135,8 @@ tt), and one passes the tests:
 `.ci/run` installs what it uses, runs the tests and `signoff run` on each
 configuration in `signoff/`, and prints `signoff/pending`.
 
-A whole `signoff run signoff/maglessbalun.toml` took 25 s of wall time and
-2.7 CPU minutes on 8 cores (4 corners, 100 mismatch runs and the fault rerun),
+A whole `signoff run signoff/maglessbalun.toml` took 27 s of wall time and
+3.0 CPU minutes on 8 cores (4 corners, 100 mismatch runs and the fault rerun),
 on the schematic.
 
 ## Verification
