@@ -2,7 +2,7 @@ CONFIG := signoff/maglessbalun.toml
 BENCHES := ac noise psrr loop startup function
 PYTHON ?= python3
 
-.PHONY: setup tt test signoff mismatch
+.PHONY: setup tt test signoff plots mismatch
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -18,3 +18,6 @@ signoff:
 
 mismatch:
 	$(PYTHON) scripts/mismatch.py --config $(CONFIG)
+
+plots:
+	$(PYTHON) scripts/plots.py

@@ -1,0 +1,97 @@
+#!/usr/bin/env python3
+"""Datasheet curves of the LNA from the sweep bench."""
+
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CONFIG = "signoff/maglessbalun.toml"
+AC_COLUMNS = ("gain_db", "s11_db", "imbalance_db", "phase_deg")
+
+
+class SweepError(Exception):
+    pass
+
+
+def read_wrdata(path, names):
+    """Read an ngspice wrdata file holding one (frequency, value) pair per vector."""
+    path = Path(path)
+    if not path.is_file():
+        raise SweepError(f"{path}: missing")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SweepError(f"{path}: unreadable ({error})") from None
+    if table.shape[0] < 2 or table.shape[1] != 2 * len(names):
+        raise SweepError(f"{path}: expected {2 * len(names)} columns and two rows at least, "
+                         f"found {table.shape[1]} columns and {table.shape[0]} rows")
+    if not np.all(np.isfinite(table)):
+        raise SweepError(f"{path}: a value is not finite")
+    frequency = table[:, 0]
+    for index in range(1, len(names)):
+        if not np.array_equal(table[:, 2 * index], frequency):
+            raise SweepError(f"{path}: the frequency columns disagree")
+    if np.any(np.diff(frequency) <= 0):
+        raise SweepError(f"{path}: the frequency does not rise")
+    return frequency, {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def run_sweep(corner):
+    command = ["signoff", "sim", CONFIG, "sweep", "--corner", corner, "--samples", "0"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or "sweep_points" not in result.stdout:
+        raise SweepError(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
+    folder = Path("build/signoff/maglessbalun.sim.sweep/spec/sweep") / corner
+    frequency, ac = read_wrdata(folder / "sweep_ac.dat", AC_COLUMNS)
+    noise_frequency, noise = read_wrdata(folder / "sweep_noise.dat", ("nf_db",))
+    if not np.array_equal(frequency, noise_frequency):
+        raise SweepError("the ac and noise sweeps have different frequencies")
+    return frequency, {**ac, **noise}
+
+
+def plot(curves, output):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(3, 1, figsize=(5.5, 7.0), sharex=True)
+    for corner, (frequency, values) in curves.items():
+        gigahertz = frequency / 1e9
+        axes[0].plot(gigahertz, values["gain_db"], label=corner)
+        axes[1].plot(gigahertz, values["s11_db"], label=corner)
+        axes[2].plot(gigahertz, values["nf_db"], label=corner)
+
+    limits = (("gain_db", 13, "rfin to OUTP - OUTN (dB)"), ("s11_db", -9, "S11 (dB)"),
+              ("nf_db", 4.5, "noise figure (dB)"))
+    for axis, (_, limit, label) in zip(axes, limits):
+        axis.axvspan(3.1, 4.8, color="0.92")
+        axis.axhline(limit, color="0.4", linestyle="--", linewidth=0.8)
+        axis.set_ylabel(label)
+        axis.grid(True, linewidth=0.3)
+    axes[0].legend(fontsize=8)
+    axes[2].set_xlabel("frequency (GHz)")
+    axes[0].set_title("maglessbalun, schematic, sweep bench", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corners", nargs="+", default=["tt", "ss_hot", "ff_cold"])
+    parser.add_argument("--output", default="doc/plots/band_schematic.png")
+    arguments = parser.parse_args(argv)
+    try:
+        curves = {corner: run_sweep(corner) for corner in arguments.corners}
+    except SweepError as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    plot(curves, arguments.output)
+    print(f"wrote {arguments.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

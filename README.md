@@ -71,6 +71,12 @@ ramp. The 1 us ramp settles within 4.9 us at every corner. Every open row, with
 its reason, is listed in `signoff/pending`, and the design failures met so far
 are in `doc/failures.rst`.
 
+![Gain, S11 and noise figure against frequency](doc/plots/band_schematic.png)
+
+The curves come from the sweep bench on the schematic at tt, ss_hot and
+ff_cold, drawn by `make plots` (`scripts/plots.py`). The band of the
+specification is shaded, and each limit is a dashed line.
+
 ### Noise cancelling
 
 The contribution table at 4 GHz, tt, printed by the noise bench in the same
