@@ -156,6 +156,7 @@ on the schematic.
 | startup | .tran from vdd ramps of 1 us and 1 ms, and a reference forced live | settle_us, idd_ratio, idd_ma, idd_ref_ma |
 | function | .tran from a vdd ramp, then a 4 GHz tone | gain_db, power_mw |
 | bias | .tran of bias_gm alone with stand-in loads | the three bias currents and their headroom |
+| sweep | .ac and .noise from 1 to 10 GHz | the curves of `make plots` |
 
 Every bench drives rfin from a 50-ohm port through a 100 pF DC block, loads
 each output with a `mixer_load` on its own supply, and feeds vdd from `{vdd}`.
