@@ -90,8 +90,12 @@ vdd from 1.2 V to 1.104 V lowers the supply current by 4.0 percent. The bias
 core falls by 2.6 percent, icg with it, I1 by a further 1.1 percent through
 the drain conductance of M1, and ild by 8.1 percent. The row needs the current
 within 2 percent at 92 percent of vdd, so the line sensitivity must come down
-by about half, most of it in the PMOS mirrors of the bias core. This is not
-done yet.
+by about half. Doubling the length of every PMOS of the bias (1 um, with
+twice the width) halved the fall of the core, to 1.5 percent, but left I1
+falling 2.8 percent, because M1 loses drain voltage with vdd while its
+diode replica does not. startup_time went only from 77 to 75 us at ss_hot,
+so the change was reverted. A cascode on M1 together with cascoded PMOS
+mirrors in the bias core is needed.
 
 Cascode on the CG device, tried and set aside
 ---------------------------------------------
