@@ -31,8 +31,9 @@ listed in ``signoff/pending``.
        vdd and M1 at L = 0.13 um, OUTP - OUTN carries 0.08 to 0.16 of the
        ripple, 16 to 22 dB against 26 dB.
      - fatal
-     - The cascode gate is on vb1 and M1 has L = 0.2 um. Simulation then
-       showed vb1 itself carrying 0.13 of the ripple, which a two-section
+     - The cascode gate is on vb1 and M1 has L = 0.2 um. A psrr run on the
+       schematic with extra probes (scratch, not committed) then showed vb1
+       itself carrying 0.13 of the ripple, which a two-section
        filter cut to 0.02. OUTP still follows vdd by 0.94 against 0.99 at
        OUTN. Open.
      - ``psrr``, 20 mismatch samples at every corner
@@ -42,7 +43,7 @@ listed in ``signoff/pending``.
      - serious
      - OUTP keeps the longer output time constant, and the cascode M2c is
        two thirds of M2 to shorten the lag of its node. The phase is 181.7 to
-       187.7 deg at the four corners on the schematic.
+       187.7 deg at the four corners, from ``signoff run`` on the schematic.
      - ``phase`` at every corner
    * - DR4
      - The balance rule left out gmb1, the Cc divider and the output
@@ -111,9 +112,11 @@ listed in ``signoff/pending``.
        give at VSD/Vov of 0.5, and the imbalance row has no mismatch samples,
        so noise could be bought with balance.
      - serious
-     - Confirmed by simulation of a single load: with its gate at 0.1 V the
+     - Confirmed by a scratch simulation of a single load (not committed),
+       schematic: with its gate at 0.1 V the
        drop at Rinc/Rdc = 1.5 is 0.27 V at tt and 0.21 V at ss_hot. In the
-       whole circuit the loads sit at Rinc/Rdc of 2.0 at ss_hot. An imbalance
+       whole circuit (``signoff run``, schematic) the loads sit at Rinc/Rdc
+       of 2.0 at ss_hot. An imbalance
        row with 20 mismatch samples at ss_hot is added to the project's
        configuration and is missed (-3.2 dB worst).
      - ``imbalance_mismatch_ss_hot``, open

@@ -1,8 +1,10 @@
 Design failures
 ===============
 
-Each entry gives what was seen, its cause and the fix. Figures come from the
-schematic unless noted, at the corner named.
+Each entry gives what was seen, its cause and the fix. Every figure comes from
+the schematic. Unless another run is named, it was printed by a single
+``signoff sim signoff/maglessbalun.toml BENCH --corner CORNER`` run of the
+bench that gives the figure, on the cells of that moment.
 
 Load diode starved of current
 -----------------------------
@@ -39,8 +41,9 @@ adds), the two loads (43 percent), the source (20 percent) and the CG device
 about three times the estimate of the plan because the plan's expression leaves
 out the factor 1/(1 - eta/2) between the drop and gd0, and because the kit
 multiplies the PMOS channel noise by 1.85. With rppd loads of the same DC drop
-the same core gives 6.2 dB and 13.3 dB of gain, so in this kit the triode load
-buys about 2 dB of gain for 1.1 dB of noise.
+and ideal bias currents (a scratch run, not committed) the same core gives
+6.2 dB and 13.3 dB of gain, so in this kit the triode load buys about 2 dB
+of gain for 1.1 dB of noise.
 
 Three levers were swept at tt with ideal bias currents (scratch runs, not
 committed): the M2 finger width (10 um fingers gave 7.34 dB, 5 um 7.51 dB and
@@ -52,8 +55,8 @@ the load drop (6 to 8 units, ild of 200 to 260 uA). The best point reached
 Supply ripple on vb1
 --------------------
 
-The first psrr run gave 14.6 dB at tt (8.9 dB worst over the mismatch
-samples of all corners). OUTP followed vdd by 0.72 and OUTN by 0.90. vb1 was
+The first psrr run gave 14.6 dB at tt, and the first whole ``signoff run``
+8.9 dB worst over the mismatch samples of all corners. OUTP followed vdd by 0.72 and OUTN by 0.90. vb1 was
 found to carry 0.13 of the ripple. It came from the drain capacitance of the
 icg mirror through a 5 kohm filter, and from the drain-gate capacitance of M1,
 M2c and the replicas, whose drains follow vdd, into a 1.35 pF cap. The M1 gate
@@ -85,8 +88,9 @@ Idle current follows the supply
 -------------------------------
 
 startup_time is 59 to 77 us on the 1 ms ramp at every corner, against 20 us.
-The current still follows vdd after vdd has passed 90 percent. At tt a step of
-vdd from 1.2 V to 1.104 V lowers the supply current by 4.0 percent. The bias
+The current still follows vdd after vdd has passed 90 percent. At tt, in a
+scratch operating-point deck that was not committed, a step of vdd from 1.2 V to
+1.104 V lowers the supply current by 4.0 percent. The bias
 core falls by 2.6 percent, icg with it, I1 by a further 1.1 percent through
 the drain conductance of M1, and ild by 8.1 percent. The row needs the current
 within 2 percent at 92 percent of vdd, so the line sensitivity must come down
