@@ -1,7 +1,7 @@
 maglessbalun whole LNA from a supply ramp with a 4 GHz tone
 .include cells/mixer_load.spice
-.include cells/lna_core.spice
 .include cells/maglessbalun.spice
+.include benches/harness.inc
 
 * tone of -40 dBm available, switched on at 20 us once the bias has settled,
 * then 20 cycles to settle and 40 cycles measured
@@ -9,21 +9,11 @@ maglessbalun whole LNA from a supply ramp with a 4 GHz tone
 .param emf={sqrt(8*50*1e-7)}
 .param tstart={tone + settle/frf} tstop={tstart + cycles/frf}
 .csparam frf={frf} tone={tone} emf={emf} tstart={tstart} tstop={tstop}
-
-vdd vdd 0 pwl(0 0 1u {vdd})
-vmix vmix 0 {vdd}
-
-vport port 0 dc 0 sin(0 {emf} {frf} {tone} 0 0)
-rport port blk 50
-cblk blk rfin 100p
+vsrc src 0 dc 0 sin(0 {emf} {frf} {tone} 0 0)
 
 * edges every 12.5 ps from the tone on cap the time step there and only there,
 * because a global max step that short would cost the whole start-up
 vstep step 0 pulse(0 1 {tone} 12.5p 12.5p 12.5p 50p)
-
-xdut vdd 0 rfin outp outn maglessbalun
-xmixp outp vmix 0 mixer_load
-xmixn outn vmix 0 mixer_load
 
 .control
 save vdd rfin outp outn i(vdd)

@@ -1,54 +1,39 @@
 maglessbalun start-up bench
 .include cells/mixer_load.spice
-.include cells/lna_core.spice
 .include cells/maglessbalun.spice
-
-* supply: a ramp from 0 V, or held at vdd from the start for the reference
-.param tramp=1u held=0
-vsup vdd 0 pwl(0 {held*vdd} {tramp} {vdd})
-
-* 50-ohm port through the dc block
-vport port 0 0
-rport port portr 50
-cblock portr rfin 100p
-
-xdut vdd 0 rfin outp outn maglessbalun
-
-* mixer stages on their own supply
-vmix vmix 0 {vdd}
-xmixp outp vmix 0 mixer_load
-xmixn outn vmix 0 mixer_load
+.include benches/harness.inc
+vsrc src 0 dc 0
 
 * live bias point, which only the reference can reach from a held supply
 .nodeset v(xdut.xbias.pb)={vdd-0.35} v(xdut.xbias.nb)=0.32 v(xdut.xbias.nc)=0.68
-.nodeset v(xdut.xbias.nr)=0.22 v(xdut.xbias.st)=0.01
+.nodeset v(xdut.xbias.st)=0.01
 
 .control
-save vdd i(vsup) xdut.xbias.pb
+save vdd i(vdd) xdut.xbias.pb
 set broken = 0
 
 * reference: operating point forced live, then a transient at constant vdd
 alterparam held=1
 reset
 op
-let idd_op = -i(vsup)
+let idd_op = -i(vdd)
 set idd_op = "$&idd_op"
 tran 10n 10u
-let idd = -i(vsup)
+let idd = -i(vdd)
 let n = length(time) - 1
 let final = -1
 meas tran final avg idd from=6u to=10u > /dev/null
 let live = v(vdd)[n] - v(xdut.xbias.pb)[n]
 if final <= 0
-  echo "Error: reference supply current not measured"
+  echo "error: reference supply current not measured"
   set broken = 1
 end
 if live < 0.2
-  echo "Error: reference bias core is not live"
+  echo "error: reference bias core is not live"
   set broken = 1
 end
 if abs(final/$idd_op - 1) > 0.02
-  echo "Error: reference transient left the operating point"
+  echo "error: reference transient left the operating point"
   set broken = 1
 end
 set idd_ref = "$&final"
@@ -58,15 +43,16 @@ alterparam held=0
 set worst_settle = 0
 set worst_ratio = 1
 set worst_idd = 0
+set line_sensitivity = -1
 foreach ramp 1u 1m
-  alterparam tramp=$ramp
+  alterparam ramp=$ramp
   reset
   if $ramp eq 1u
     tran 10n 41u 0 20n
   else
     tran 1u 1.04m 0 1u
   end
-  let idd = -i(vsup)
+  let idd = -i(vdd)
   let n = length(time) - 1
   let vfinal = v(vdd)[n]
   let tend = time[n]
@@ -75,11 +61,11 @@ foreach ramp 1u 1m
   let final = -1
   meas tran final avg idd from=tend-4u to=tend > /dev/null
   if t90 <= 0
-    echo "Error: supply never reached 90 percent"
+    echo "error: supply never reached 90 percent"
     set broken = 1
   end
   if final <= 0
-    echo "Error: final supply current not measured"
+    echo "error: final supply current not measured"
     set broken = 1
   end
 
@@ -99,6 +85,14 @@ foreach ramp 1u 1m
     set worst_ratio = "$&ratio"
     set worst_idd = "$&final"
   end
+
+  * line sensitivity (dI/I)/(dV/V) from 0.9 to 1.0 of vdd, on the slow ramp
+  if $ramp eq 1m
+    let i90 = -1
+    meas tran i90 find idd at=t90 > /dev/null
+    let sens = ((final - i90)/final)/0.1
+    set line_sensitivity = "$&sens"
+  end
 end
 
 * a missing crossing or a dead reference fails both figures
@@ -110,6 +104,7 @@ let settle_us = $worst_settle
 let idd_ratio = $worst_ratio
 let idd_ma = $worst_idd*1e3
 let idd_ref_ma = $idd_ref*1e3
-print settle_us idd_ratio idd_ma idd_ref_ma
+let line_sensitivity = $line_sensitivity
+print settle_us idd_ratio idd_ma idd_ref_ma line_sensitivity
 .endc
 .end

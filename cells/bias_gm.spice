@@ -1,5 +1,5 @@
 * bias_gm
-.subckt bias_gm vdd vss icg ild iota
+.subckt bias_gm vdd vss icg ild iota iserv vb2
 .param ncg=5 nld=13 nota=1
 
 * beta multiplier core
@@ -20,20 +20,19 @@ xrb nb vss vss rhigh w=0.5u l=100u ; 300 kohm, sinks the off-state leakage so th
 * pmos gate line decoupled to vdd
 xc1 vdd pb cap_cmim w=26u l=26u ; 1 pF, pb follows vdd on a fast ramp
 
-* sink reference
-xmpr nr pb vdd vdd sg13_lv_pmos w=240u l=0.5u ng=48 ; mirror unit
-xmnr nr nr vss vss sg13_lv_nmos w=160u l=2u ng=32 ; two sink units
-
 * outputs
 xmcg icg pb vdd vdd sg13_lv_pmos w={ncg*240u} l=0.5u ng={ncg*48} ; weak inversion for vsd 0.15 V at ss_hot
 xmota iota pb vdd vdd sg13_lv_pmos w={nota*240u} l=0.5u ng={nota*48} ; mirror unit
-xmld ild nr vss vss sg13_lv_nmos w={nld*80u} l=2u ng={nld*16} ; sink unit, low overdrive for vds 0.1 V at ss_cold
+xmld ild pb vdd vdd sg13_lv_pmos w={nld*120u} l=0.5u ng={nld*24} ; half units
+xmsv iserv pb vdd vdd sg13_lv_pmos w=240u l=0.5u ng=48
+xmv2 vb2 pb vdd vdd sg13_lv_pmos w=240u l=0.5u ng=48
+xv2a vb2 vb2 v2m vss sg13_lv_nmos w=4u l=0.13u
+xv2b v2m v2m vss vss sg13_lv_nmos w=2u l=0.5u
 
 * estimated wire loads
 xw1 pb vss cparasitic c=5f
 xw2 nb vss cparasitic c=5f
 xw3 nc vss cparasitic c=5f
-xw4 nr vss cparasitic c=5f
 xw5 st vss cparasitic c=2f
 xw6 icg vss cparasitic c=20f
 xw7 ild vss cparasitic c=20f

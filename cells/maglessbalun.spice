@@ -1,5 +1,8 @@
 * maglessbalun
+.include lna_core.spice
+.include bias_gm.spice
+
 .subckt maglessbalun vdd vss rfin outp outn
-xcore vdd vss rfin outp outn icg ild iota loop loop lna_core
-xbias vdd vss icg ild iota bias_gm
+xcore vdd vss rfin outp outn icg ild iota iserv vb2 loopa loopa srva srva lna_core
+xbias vdd vss icg ild iota iserv vb2 bias_gm
 .ends

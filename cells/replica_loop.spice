@@ -1,5 +1,5 @@
 * replica_loop
-.subckt replica_loop vdd vss vb1 repcg repcs iota loopa loopb
+.subckt replica_loop vdd vss vb1 vb2 repcg repcs iota loopa loopb
 
 * cg replica at 1/4
 xm1r repcg vb1 srcg vss sg13_lv_nmos w=25u l=0.2u ng=5 rfmode=1 ; M1/4, M1's 5 um fingers and length
@@ -10,7 +10,7 @@ xrb4 rb3 vss vss rppd w=4u l=4.3u b=0 ; Rb unit
 
 * cs replica at 1/4
 xm2r cas loopb vss vss sg13_lv_nmos w=30u l=0.13u ng=3 rfmode=1 ; M2/4, M2's 10 um fingers
-xm2cr repcs vb1 cas vss sg13_lv_nmos w=20u l=0.13u ng=2 rfmode=1 ; M2c/4, the ratio must stay exactly that of M2 so the two drains sit alike
+xm2cr repcs vb2 cas vss sg13_lv_nmos w=20u l=0.13u ng=2 rfmode=1 ; M2c/4, the ratio must stay exactly that of M2 so the two drains sit alike
 
 * ota
 * the pair is thick-oxide because xmib's gate (repcg) sits up to 0.6 V above its drain
