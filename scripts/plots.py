@@ -80,7 +80,7 @@ def plot(curves, output):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corners", nargs="+", default=["tt", "ss_hot", "ff_cold"])
+    parser.add_argument("--corners", nargs="+", default=["tt", "ss_hot", "ss_cold", "ff_cold"])
     parser.add_argument("--output", default="doc/plots/band_schematic.png")
     arguments = parser.parse_args(argv)
     try:
