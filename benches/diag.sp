@@ -1,0 +1,94 @@
+maglessbalun diagnostics: operating points, load resistances, noise contributions
+.include cells/mixer_load.spice
+.include cells/maglessbalun.spice
+.include benches/harness.inc
+vsrc src 0 dc 0 ac 1
+
+* test current across the cg device (drain outp, source rfin), and a dc step into each output
+icancel outp rfin dc 0 ac 0
+istep1 outp 0 dc 0
+istep2 outn 0 dc 0
+
+* differential output for .noise
+ediff diff 0 outp outn 1
+
+.control
+op
+let idd_ma = -i(vdd)*1000
+print idd_ma
+
+* device margins, vds less vdsat
+foreach dev xcg.xm1.nsg13_lv_nmos xcs.xm2.nsg13_lv_nmos xcs.xm2c.nsg13_lv_nmos xrep.xm1r.nsg13_lv_nmos xrep.xm2r.nsg13_lv_nmos xrep.xm2cr.nsg13_lv_nmos xrep.xmt.nsg13_lv_nmos
+  let vds = abs(@n.xdut.xcore.{$dev}[vds])
+  let vdsat = abs(@n.xdut.xcore.{$dev}[vdss])
+  let ids_ua = abs(@n.xdut.xcore.{$dev}[ids])*1e6
+  let margin_mv = 1000*(vds - vdsat)
+  echo "margin $dev: ids $&ids_ua uA, vds $&vds V, vdsat $&vdsat V, margin $&margin_mv mV"
+end
+let outp_v = v(outp)
+let outn_v = v(outn)
+let gate_v = v(xdut.srva)
+let loop_v = v(xdut.loopa)
+print outp_v outn_v gate_v loop_v
+
+* load resistances from a 20 uA dc step, device current from the model, not its gds
+let vsd1 = v(vdd) - v(outp)
+let vsd2 = v(vdd) - v(outn)
+let id1 = abs(@n.xdut.xcore.xload.xl1.nsg13_lv_pmos[ids])
+let id2 = abs(@n.xdut.xcore.xload.xl2.nsg13_lv_pmos[ids])
+set vsd1 = "$&vsd1"
+set vsd2 = "$&vsd2"
+set id1 = "$&id1"
+set id2 = "$&id2"
+alter istep1 dc = 20u
+alter istep2 dc = 20u
+op
+let load1_rdc_ohm = $vsd1/$id1
+let load2_rdc_ohm = $vsd2/$id2
+let load1_rinc_ohm = (v(vdd) - v(outp) - $vsd1)/(abs(@n.xdut.xcore.xload.xl1.nsg13_lv_pmos[ids]) - $id1)
+let load2_rinc_ohm = (v(vdd) - v(outn) - $vsd2)/(abs(@n.xdut.xcore.xload.xl2.nsg13_lv_pmos[ids]) - $id2)
+let load1_ratio = load1_rinc_ohm/load1_rdc_ohm
+let load2_ratio = load2_rinc_ohm/load2_rdc_ohm
+let load1_vsd_v = $vsd1
+let load2_vsd_v = $vsd2
+print load1_vsd_v load1_rdc_ohm load1_rinc_ohm load1_ratio
+print load2_vsd_v load2_rdc_ohm load2_rinc_ohm load2_ratio
+alter istep1 dc = 0
+alter istep2 dc = 0
+
+* cancelling: the cg device's channel current to outp alone and to outp - outn,
+* and the same against the signal gain of each
+op
+ac lin 1 4e9 4e9
+let signal_outp_db = db(v(outp)/v(rfin))
+let signal_diff_db = db((v(outp) - v(outn))/v(rfin))
+set signal_outp_db = "$&signal_outp_db"
+set signal_diff_db = "$&signal_diff_db"
+alter @vsrc[acmag] = 0
+alter @icancel[acmag] = 1
+ac lin 1 4e9 4e9
+let cg_to_outp_dbohm = db(v(outp))
+let cg_to_diff_dbohm = db(v(outp) - v(outn))
+let cg_cancelling_db = cg_to_outp_dbohm - cg_to_diff_dbohm
+let cg_suppression_db = cg_cancelling_db + $signal_diff_db - $signal_outp_db
+print cg_to_outp_dbohm cg_to_diff_dbohm cg_cancelling_db cg_suppression_db
+alter @icancel[acmag] = 0
+alter @vsrc[acmag] = 1
+
+* contribution tables at 4 GHz, as shares of each output's noise power
+foreach out outp outn diff
+  noise v($out) vsrc lin 1 4e9 4e9 1
+  let total = onoise_spectrum^2
+  let nf_spot = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
+  echo "contributions at v($out), spot noise figure $&nf_spot dB"
+  let source = 4*1.380649e-23*290*50*(onoise_spectrum/inoise_spectrum)^2
+  let share = 100*source/total
+  echo "  source (290 K)  $&share %"
+  foreach dev xcg.xm1.nsg13_lv_nmos xcs.xm2.nsg13_lv_nmos xcs.xm2c.nsg13_lv_nmos xload.xl1.nsg13_lv_pmos xload.xl2.nsg13_lv_pmos xcg.xrb.nr1
+    let share = 100*onoise_n.xdut.xcore.{$dev}^2/total
+    echo "  $dev  $&share %"
+  end
+  destroy all
+end
+.endc
+.end
