@@ -1,68 +1,107 @@
 bias_gm block bench
 .include cells/bias_gm.spice
 
-* supply ramp
+* supply ramps to vdd and to 0.9 vdd
 vsup vdd 0 pwl(0 0 1u {vdd})
+vlow vlow 0 pwl(0 0 1u {0.9*vdd})
+vlim vlim 0 pwl(0 0 1u {vdd})
 
-* bias with stand-in loads
+* bias with the loads its outputs see in the core
 xdut vdd 0 icg ild iota iserv vb2 bias_gm
 vmcg icg cga 0
-xcg1 cga cga cgb 0 sg13_lv_nmos w=16u l=0.5u ng=4
-xcg2 cgb cgb 0 0 sg13_lv_nmos w=16u l=0.5u ng=4
+xcg cga cga cgs 0 sg13_lv_nmos w=10u l=0.2u ng=2
+xcgr cgs 0 0 rppd w=0.4u l=4.3u b=0
 vmota iota otaa 0
-xota otaa otaa 0 0 sg13_lv_nmos w=1u l=1u
+xota otaa otaa 0 0 sg13_lv_nmos w=10u l=2u ng=2
 vmld ild lda 0
-xld lda lda 0 0 sg13_lv_nmos w=7u l=1u ng=2
+xld lda lda 0 0 sg13_lv_nmos w=40u l=1u ng=8
 vmsv iserv srva 0
-xsv srva srva 0 0 sg13_lv_nmos w=1u l=1u
+xsv srva srva 0 0 sg13_lv_nmos w=4u l=1u
+
+* the same at 0.9 vdd, for line sensitivity
+xlow vlow 0 icgw ildw iotaw iservw vb2w bias_gm
+vwcg icgw cgaw 0
+xcgw cgaw cgaw cgsw 0 sg13_lv_nmos w=10u l=0.2u ng=2
+xcgrw cgsw 0 0 rppd w=0.4u l=4.3u b=0
+vwota iotaw otaw 0
+xotaw otaw otaw 0 0 sg13_lv_nmos w=10u l=2u ng=2
+vwld ildw ldaw 0
+xldw ldaw ldaw 0 0 sg13_lv_nmos w=40u l=1u ng=8
+vwsv iservw srvw 0
+xsvw srvw srvw 0 0 sg13_lv_nmos w=4u l=1u
 
 * bias with its outputs held at their limits
-xlim vdd 0 icgl ildl iotal iservl vb2l bias_gm
+xlim vlim 0 icgl ildl iotal iservl vb2l bias_gm
 vlsv iservl 0 0.6
 vlcg icgl 0 pwl(0 0 1u {vdd-0.15})
 vlld ildl 0 pwl(0 0 1u {vdd-0.15})
 vlota iotal 0 pwl(0 0 1u 0.7)
 
 .control
-save vdd icg ild iota i(vmcg) i(vmota) i(vmld) i(vlcg) i(vlld) i(vlota)
-save @n.xdut.xmcg.nsg13_lv_pmos[vdss] @n.xdut.xmld.nsg13_lv_pmos[vdss] @n.xdut.xmota.nsg13_lv_pmos[vdss]
-save @n.xlim.xmcg.nsg13_lv_pmos[vdss] @n.xlim.xmld.nsg13_lv_pmos[vdss] @n.xlim.xmota.nsg13_lv_pmos[vdss]
-save @n.xdut.xms1.nsg13_lv_pmos[ids]
+save vdd icg ild iota iserv vb2 vb2w i(vsup) i(vmcg) i(vmota) i(vmld) i(vmsv)
+save i(vwcg) i(vwota) i(vwld) i(vwsv) i(vlcg) i(vlld) i(vlota)
+save @n.xdut.xmcgc.nsg13_lv_pmos[vdss] @n.xdut.xmldc.nsg13_lv_pmos[vdss]
+save @n.xdut.xmotac.nsg13_lv_pmos[vdss] @n.xdut.xmsvc.nsg13_lv_pmos[vdss]
+save @n.xlim.xmcgc.nsg13_lv_pmos[vdss] @n.xlim.xmldc.nsg13_lv_pmos[vdss]
+save @n.xlim.xmotac.nsg13_lv_pmos[vdss]
+save xdut.cg1 xdut.ld1 xdut.ota1 xdut.sv1 xlim.cg1 xlim.ld1 xlim.ota1
+save @n.xdut.xms1.nsg13_lv_pmos[ids] @n.xdut.xms3.nsg13_lv_nmos[ids]
 tran 10n 30u
 
 * currents
 meas tran mcg avg i(vmcg) from=25u to=30u
 meas tran mld avg i(vmld) from=25u to=30u
 meas tran mota avg i(vmota) from=25u to=30u
+meas tran msv avg i(vmsv) from=25u to=30u
+meas tran msup avg i(vsup) from=25u to=30u
+meas tran wcg avg i(vwcg) from=25u to=30u
+meas tran wld avg i(vwld) from=25u to=30u
+meas tran wota avg i(vwota) from=25u to=30u
+meas tran wsv avg i(vwsv) from=25u to=30u
 meas tran lcg avg i(vlcg) from=25u to=30u
 meas tran lld avg i(vlld) from=25u to=30u
 meas tran lota avg i(vlota) from=25u to=30u
 let icg_ua = mcg*1e6
 let ild_ua = mld*1e6
 let iota_ua = mota*1e6
+let iserv_ua = msv*1e6
+let supply_ua = -msup*1e6
+let own_ua = supply_ua - icg_ua - ild_ua - iota_ua - iserv_ua
 let icg_limit_ua = lcg*1e6
 let ild_limit_ua = lld*1e6
 let iota_limit_ua = lota*1e6
 
-* headroom is vds less the model's vdsat, at the last point
+* line sensitivity (dI/I)/(dV/V) from 0.9 to 1.0 of vdd
+let icg_line = (1 - wcg/mcg)/0.1
+let ild_line = (1 - wld/mld)/0.1
+let iota_line = (1 - wota/mota)/0.1
+let iserv_line = (1 - wsv/msv)/0.1
+
+* headroom is the cascode's vsd less the model's vdsat, at the last point
 let n = length(time) - 1
 let supply = v(vdd)[n]
-let icg_headroom_v = supply - v(icg)[n] - @n.xdut.xmcg.nsg13_lv_pmos[vdss][n]
-let ild_headroom_v = supply - v(ild)[n] - @n.xdut.xmld.nsg13_lv_pmos[vdss][n]
-let iota_headroom_v = supply - v(iota)[n] - @n.xdut.xmota.nsg13_lv_pmos[vdss][n]
-let icg_limit_headroom_v = 0.15 - @n.xlim.xmcg.nsg13_lv_pmos[vdss][n]
-let ild_limit_headroom_v = 0.15 - @n.xlim.xmld.nsg13_lv_pmos[vdss][n]
-let iota_limit_headroom_v = supply - 0.7 - @n.xlim.xmota.nsg13_lv_pmos[vdss][n]
+let icg_headroom_v = v(xdut.cg1)[n] - v(icg)[n] - @n.xdut.xmcgc.nsg13_lv_pmos[vdss][n]
+let ild_headroom_v = v(xdut.ld1)[n] - v(ild)[n] - @n.xdut.xmldc.nsg13_lv_pmos[vdss][n]
+let iota_headroom_v = v(xdut.ota1)[n] - v(iota)[n] - @n.xdut.xmotac.nsg13_lv_pmos[vdss][n]
+let iserv_headroom_v = v(xdut.sv1)[n] - v(iserv)[n] - @n.xdut.xmsvc.nsg13_lv_pmos[vdss][n]
+let icg_limit_headroom_v = v(xlim.cg1)[n] - supply + 0.15 - @n.xlim.xmcgc.nsg13_lv_pmos[vdss][n]
+let ild_limit_headroom_v = v(xlim.ld1)[n] - supply + 0.15 - @n.xlim.xmldc.nsg13_lv_pmos[vdss][n]
+let iota_limit_headroom_v = v(xlim.ota1)[n] - 0.7 - @n.xlim.xmotac.nsg13_lv_pmos[vdss][n]
+let mirror_vsd_v = supply - v(xdut.cg1)[n]
 let icg_v = v(icg)[n]
 let ild_v = v(ild)[n]
 let iota_v = v(iota)[n]
+let vb2_v = v(vb2)[n]
+let vb2_low_v = v(vb2w)[n]
 let startup_leg_ua = @n.xdut.xms1.nsg13_lv_pmos[ids][n]*1e6
+let injector_na = @n.xdut.xms3.nsg13_lv_nmos[ids][n]*1e9
 
-print icg_ua ild_ua iota_ua
-print icg_v ild_v iota_v
-print icg_headroom_v ild_headroom_v iota_headroom_v
+print icg_ua ild_ua iota_ua iserv_ua supply_ua own_ua
+print icg_line ild_line iota_line iserv_line
+print icg_v ild_v iota_v vb2_v vb2_low_v mirror_vsd_v
+print icg_headroom_v ild_headroom_v iota_headroom_v iserv_headroom_v
 print icg_limit_ua ild_limit_ua iota_limit_ua
 print icg_limit_headroom_v ild_limit_headroom_v iota_limit_headroom_v
-print startup_leg_ua
+print startup_leg_ua injector_na
 .endc
 .end

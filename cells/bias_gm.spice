@@ -1,38 +1,56 @@
 * bias_gm
 .subckt bias_gm vdd vss icg ild iota iserv vb2
-.param ncg=5 nld=13 nota=1
+.param icg=120u ild=135u iota=20u iserv=20u iv2=20u jv2=25 iunit=20u
+.param fcg={floor(icg/iunit*48 + 0.5)} fld={floor(ild/iunit*48 + 0.5)}
+.param fota={floor(iota/iunit*48 + 0.5)} fserv={floor(iserv/iunit*48 + 0.5)}
+.param fv2={floor(iv2/iunit*48 + 0.5)}
 
 * beta multiplier core
-xmp1 nc pb vdd vdd sg13_lv_pmos w=240u l=0.5u ng=48 ; mirror unit, same as the outputs
-xmp2 pb pb vdd vdd sg13_lv_pmos w=240u l=0.5u ng=48 ; mirror unit, same as the outputs
-xmn1c nc nc nb vss sg13_lv_nmos w=10u l=0.5u ng=2 ; sets xmn2 drain near xmn1 drain, cancelling drain-induced threshold shift
-xmn1 nb nb vss vss sg13_lv_nmos w=20u l=2u ng=4 ; gm/id about 15 at tt, the density of the cg device
-xmn2c pb nc nd vss sg13_lv_nmos w=40u l=0.5u ng=8 ; k times xmn1c
+xmp1 x1 pb vdd vdd sg13_lv_pmos w=240u l=0.5u ng=48 ; mirror unit, 20 uA in weak inversion for the least headroom
+xmp1c nc pc x1 vdd sg13_lv_pmos w=240u l=1u ng=48
+xmp2 x2 pb vdd vdd sg13_lv_pmos w=240u l=0.5u ng=48
+xmp2c pb pc x2 vdd sg13_lv_pmos w=240u l=1u ng=48
+xrc pb pc vss rppd w=1u l=16u ; sets the cascode gate below pb, so every mirror unit sees a vsd of about 2 kT/q
+xrn nc nb vss rppd w=0.5u l=14u ; sets the nmos cascode gate above nb, so xmn1 and xmn2 sit at about 0.15 V vds
+xmn1c nb nc y1 vss sg13_lv_nmos w=10u l=1u ng=2 ; density of xmn1, so y1 sits near the drop across xrn
+xmn1 y1 nb vss vss sg13_lv_nmos w=20u l=2u ng=4
+xmn2c pc nc nd vss sg13_lv_nmos w=40u l=1u ng=8 ; k times xmn1c
 xmn2 nd nb ns vss sg13_lv_nmos w=80u l=2u ng=16 ; k = 4 times xmn1
-xr1 ns vss vss rppd w=1u l=12.6u ; gm of xmn1 = 1/r, 20 uA per branch at tt
+xr1 ns vss vss rppd w=1u l=12.9u ; gm of xmn1 = 1/r, 20 uA per branch at tt
 
 * start-up
 xms1 st vss vdd vdd sg13_lv_pmos w=0.3u l=20u ; weak pull-up, under 1 uA at every corner
 xms2 st nb vss vss sg13_lv_nmos w=4u l=1u ; overpowers xms1 once nb is live
-xms3 pb st nc vss sg13_lv_nmos w=2u l=0.5u ; injector, off with st low and source on nc
+xms3 pb st vss vss sg13_lv_nmos w=2u l=0.5u ; injector, off with st low
 xrb nb vss vss rhigh w=0.5u l=100u ; 300 kohm, sinks the off-state leakage so the core needs xms3 below 125 C
 
-* pmos gate line decoupled to vdd
+* gate lines decoupled to vdd
 xc1 vdd pb cap_cmim w=26u l=26u ; 1 pF, pb follows vdd on a fast ramp
+xc2 vdd pc cap_cmim w=26u l=26u
 
 * outputs
-xmcg icg pb vdd vdd sg13_lv_pmos w={ncg*240u} l=0.5u ng={ncg*48} ; weak inversion for vsd 0.15 V at ss_hot
-xmota iota pb vdd vdd sg13_lv_pmos w={nota*240u} l=0.5u ng={nota*48} ; mirror unit
-xmld ild pb vdd vdd sg13_lv_pmos w={nld*120u} l=0.5u ng={nld*24} ; half units
-xmsv iserv pb vdd vdd sg13_lv_pmos w=240u l=0.5u ng=48
-xmv2 vb2 pb vdd vdd sg13_lv_pmos w=240u l=0.5u ng=48
-xv2a vb2 vb2 v2m vss sg13_lv_nmos w=4u l=0.13u
-xv2b v2m v2m vss vss sg13_lv_nmos w=2u l=0.5u
+xmcg cg1 pb vdd vdd sg13_lv_pmos w={fcg*5u} l=0.5u ng={fcg}
+xmcgc icg pc cg1 vdd sg13_lv_pmos w={fcg*5u} l=1u ng={fcg}
+xmld ld1 pb vdd vdd sg13_lv_pmos w={fld*5u} l=0.5u ng={fld}
+xmldc ild pc ld1 vdd sg13_lv_pmos w={fld*5u} l=1u ng={fld}
+xmota ota1 pb vdd vdd sg13_lv_pmos w={fota*5u} l=0.5u ng={fota}
+xmotac iota pc ota1 vdd sg13_lv_pmos w={fota*5u} l=1u ng={fota}
+xmsv sv1 pb vdd vdd sg13_lv_pmos w={fserv*5u} l=0.5u ng={fserv}
+xmsvc iserv pc sv1 vdd sg13_lv_pmos w={fserv*5u} l=1u ng={fserv}
+
+* cs cascode gate
+xmv2 v2d pb vdd vdd sg13_lv_pmos w={fv2*5u} l=0.5u ng={fv2} ; no cascode, since v2d comes within 0.1 V of vdd at ss_hot
+xv2a v2d v2d v2m vss sg13_lv_nmos w={iv2/jv2} l=0.13u ; M2c's density (jv2 in A/m), so its vgs follows M2c's
+xv2r v2m vss vss rppd w=0.5u l=20u ; sets the vds of M2
+xrv2 v2d vb2 vss rhigh w=0.5u l=20u
+xcv2 vb2 vss cap_cmim w=26u l=26u
 
 * estimated wire loads
 xw1 pb vss cparasitic c=5f
 xw2 nb vss cparasitic c=5f
 xw3 nc vss cparasitic c=5f
+xw9 y1 vss cparasitic c=2f
+xw4 pc vss cparasitic c=5f
 xw5 st vss cparasitic c=2f
 xw6 icg vss cparasitic c=20f
 xw7 ild vss cparasitic c=20f

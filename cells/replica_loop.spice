@@ -13,16 +13,41 @@ xm2r cas loopb vss vss sg13_lv_nmos w=30u l=0.13u ng=3 rfmode=1 ; M2/4, M2's 10 
 xm2cr repcs vb2 cas vss sg13_lv_nmos w=20u l=0.13u ng=2 rfmode=1 ; M2c/4, the ratio must stay exactly that of M2 so the two drains sit alike
 
 * ota
-* the pair is thick-oxide because xmib's gate (repcg) sits up to 0.6 V above its drain
-* (loopa) at ff_cold, more than an lv threshold. at the ss corners it pulls the tail out of
-* saturation, to 60 to 80 percent of iota, which only lowers the unity-gain frequency.
-xmd iota iota vss vss sg13_lv_nmos w=10u l=2u ng=2 ; tail reference at low overdrive, iota about 0.37 V
-xmt tail iota vss vss sg13_lv_nmos w=10u l=2u ng=2 ; 1:1, a 20 uA tail
-xmia mir repcs tail vss sg13_hv_nmos w=20u l=1u ng=2 ; 0.6 V threshold at ff_cold, 1.6 mV sigma
-xmib loopa repcg tail vss sg13_hv_nmos w=20u l=1u ng=2 ; matched to xmia
-xmla mir mir vdd vdd sg13_lv_pmos w=2u l=1u ; small gate area puts the mirror pole near 170 MHz at tt
-xmlb loopa mir vdd vdd sg13_lv_pmos w=2u l=1u ; matched to xmla
-xcc loopa vss cap_cmim w=36u l=36u ; 2 pF dominant pole, 40 MHz unity gain, bottom plate on vss
+xmd iota iota vss vss sg13_lv_nmos w=10u l=2u ng=2 ; tail reference
+xmt tail iota vss vss sg13_lv_nmos w=10u l=2u ng=2
+xmia mir repcs tail vss sg13_lv_nmos w=20u l=4u ng=2 ; 80 um2 for an offset under 1 mV
+xmib amp repcg tail vss sg13_lv_nmos w=20u l=4u ng=2
+xmla mir mir vdd vdd sg13_lv_pmos w=40u l=1u ng=4 ; weak inversion for a low vsg, with gate area small enough for the mirror pole
+xmlb amp mir vdd vdd sg13_lv_pmos w=40u l=1u ng=4
+
+* level shift and compensation
+* the pair cannot pull amp down to the cs gate level at ff_cold, so loopa is taken
+* from a divider at 2/5 of the way from iota to amp. iota follows the nmos threshold
+* as the cs gate does. the divider is compensated (cf/cc = 2/3), and a matching
+* string on mir draws the same current, to avoid a systematic offset.
+xrd1 amp da1 vss rhigh w=0.5u l=44u b=0 ; 120 kohm unit
+xrd2 da1 da2 vss rhigh w=0.5u l=44u b=0
+xrd3 da2 da3 vss rhigh w=0.5u l=44u b=0
+xrd4 da3 da4 vss rhigh w=0.5u l=44u b=0
+xrd5 da4 da5 vss rhigh w=0.5u l=44u b=0
+xrd6 da5 loopa vss rhigh w=0.5u l=44u b=0
+xrd7 loopa db1 vss rhigh w=0.5u l=44u b=0
+xrd8 db1 db2 vss rhigh w=0.5u l=44u b=0
+xrd9 db2 db3 vss rhigh w=0.5u l=44u b=0
+xrd10 db3 iota vss rhigh w=0.5u l=44u b=0
+xrm1 mir ma1 vss rhigh w=0.5u l=44u b=0
+xrm2 ma1 ma2 vss rhigh w=0.5u l=44u b=0
+xrm3 ma2 ma3 vss rhigh w=0.5u l=44u b=0
+xrm4 ma3 ma4 vss rhigh w=0.5u l=44u b=0
+xrm5 ma4 ma5 vss rhigh w=0.5u l=44u b=0
+xrm6 ma5 ma6 vss rhigh w=0.5u l=44u b=0
+xrm7 ma6 ma7 vss rhigh w=0.5u l=44u b=0
+xrm8 ma7 ma8 vss rhigh w=0.5u l=44u b=0
+xrm9 ma8 ma9 vss rhigh w=0.5u l=44u b=0
+xrm10 ma9 iota vss rhigh w=0.5u l=44u b=0
+xca amp vss cap_cmim w=62u l=62u ; 6 pF dominant pole, bottom plate on vss
+xcf amp loopa cap_cmim w=29u l=29u ; 1.3 pF
+xcc loopa vss cap_cmim w=36u l=36u ; 2 pF
 
 * estimated wire loads
 xw1 repcg vss cparasitic c=10f
@@ -30,6 +55,7 @@ xw2 repcs vss cparasitic c=10f
 xw3 loopa vss cparasitic c=10f
 xw4 loopb vss cparasitic c=5f
 xw5 mir vss cparasitic c=3f
+xw9 amp vss cparasitic c=3f
 xw6 tail vss cparasitic c=3f
 xw7 cas vss cparasitic c=2f
 xw8 srcg vss cparasitic c=3f
