@@ -36,10 +36,16 @@ vlsv iservl 0 0.6
 vlcg icgl 0 pwl(0 0 1u {vdd-0.15})
 vlld ildl 0 pwl(0 0 1u {vdd-0.15})
 vlota iotal 0 pwl(0 0 1u 0.7)
+xlimw vlimw 0 icglw ildlw iotalw iservlw vb2lw bias_gm
+vlimw vlimw 0 pwl(0 0 1u {0.9*vdd})
+vlsvw iservlw 0 0.6
+vlcgw icglw 0 pwl(0 0 1u {0.9*vdd-0.15})
+vlldw ildlw 0 pwl(0 0 1u {0.9*vdd-0.15})
+vlotaw iotalw 0 pwl(0 0 1u 0.7)
 
 .control
 save vdd icg ild iota iserv vb2 vb2w i(vsup) i(vmcg) i(vmota) i(vmld) i(vmsv)
-save i(vwcg) i(vwota) i(vwld) i(vwsv) i(vlcg) i(vlld) i(vlota)
+save i(vwcg) i(vwota) i(vwld) i(vwsv) i(vlcg) i(vlld) i(vlota) i(vlcgw) i(vlldw)
 save @n.xdut.xmcgc.nsg13_lv_pmos[vdss] @n.xdut.xmldc.nsg13_lv_pmos[vdss]
 save @n.xdut.xmotac.nsg13_lv_pmos[vdss] @n.xdut.xmsvc.nsg13_lv_pmos[vdss]
 save @n.xlim.xmcgc.nsg13_lv_pmos[vdss] @n.xlim.xmldc.nsg13_lv_pmos[vdss]
@@ -61,6 +67,8 @@ meas tran wsv avg i(vwsv) from=25u to=30u
 meas tran lcg avg i(vlcg) from=25u to=30u
 meas tran lld avg i(vlld) from=25u to=30u
 meas tran lota avg i(vlota) from=25u to=30u
+meas tran lcgw avg i(vlcgw) from=25u to=30u
+meas tran lldw avg i(vlldw) from=25u to=30u
 let icg_ua = mcg*1e6
 let ild_ua = mld*1e6
 let iota_ua = mota*1e6
@@ -76,6 +84,8 @@ let icg_line = (1 - wcg/mcg)/0.1
 let ild_line = (1 - wld/mld)/0.1
 let iota_line = (1 - wota/mota)/0.1
 let iserv_line = (1 - wsv/msv)/0.1
+let icg_limit_line = (1 - lcgw/lcg)/0.1
+let ild_limit_line = (1 - lldw/lld)/0.1
 
 * headroom is the cascode's vsd less the model's vdsat, at the last point
 let n = length(time) - 1
@@ -97,7 +107,7 @@ let startup_leg_ua = @n.xdut.xms1.nsg13_lv_pmos[ids][n]*1e6
 let injector_na = @n.xdut.xms3.nsg13_lv_nmos[ids][n]*1e9
 
 print icg_ua ild_ua iota_ua iserv_ua supply_ua own_ua
-print icg_line ild_line iota_line iserv_line
+print icg_line ild_line iota_line iserv_line icg_limit_line ild_limit_line
 print icg_v ild_v iota_v vb2_v vb2_low_v mirror_vsd_v
 print icg_headroom_v ild_headroom_v iota_headroom_v iserv_headroom_v
 print icg_limit_ua ild_limit_ua iota_limit_ua
