@@ -15,16 +15,16 @@ xm2cr repcs vb2 cas vss sg13_lv_nmos w=20u l=0.13u ng=2 rfmode=1 ; M2c/4, the ra
 * ota
 xmd iota iota vss vss sg13_lv_nmos w=10u l=2u ng=2 ; tail reference
 xmt tail iota vss vss sg13_lv_nmos w=10u l=2u ng=2
-xmia mir repcs tail vss sg13_lv_nmos w=20u l=4u ng=2 ; 80 um2 for an offset under 1 mV
+xmia mir repcs tail vss sg13_lv_nmos w=20u l=4u ng=2 ; 80 um2, about 0.8 mV offset sigma with the mirror
 xmib amp repcg tail vss sg13_lv_nmos w=20u l=4u ng=2
-xmla mir mir vdd vdd sg13_lv_pmos w=40u l=1u ng=4 ; weak inversion for a low vsg, with gate area small enough for the mirror pole
+xmla mir mir vdd vdd sg13_lv_pmos w=40u l=1u ng=4 ; weak inversion for a low vsg, short so the mirror pole stays well above the loop crossover
 xmlb amp mir vdd vdd sg13_lv_pmos w=40u l=1u ng=4
 
 * level shift and compensation
 * the pair cannot pull amp down to the cs gate level at ff_cold, so loopa is taken
 * from a divider at 2/5 of the way from iota to amp. iota follows the nmos threshold
 * as the cs gate does. the divider is compensated (cf/cc = 2/3), and a matching
-* string on mir draws the same current, to avoid a systematic offset.
+* string on mir draws the same current, so the divider adds no offset.
 xrd1 amp da1 vss rhigh w=0.5u l=44u b=0 ; 120 kohm unit
 xrd2 da1 da2 vss rhigh w=0.5u l=44u b=0
 xrd3 da2 da3 vss rhigh w=0.5u l=44u b=0
