@@ -1,10 +1,11 @@
 bias_gm block bench
 .include cells/bias_gm.spice
 
-* supply ramps to vdd and to 0.9 vdd
-vsup vdd 0 pwl(0 0 1u {vdd})
-vlow vlow 0 pwl(0 0 1u {0.9*vdd})
-vlim vlim 0 pwl(0 0 1u {vdd})
+* supply ramps to vdd, then steps to 0.9 vdd at 15 us for line sensitivity;
+* one instance sees both levels, so mismatch samples compare like with like
+.param tstep=15u
+vsup vdd 0 pwl(0 0 1u {vdd} {tstep} {vdd} {tstep+1u} {0.9*vdd})
+vlim vlim 0 pwl(0 0 1u {vdd} {tstep} {vdd} {tstep+1u} {0.9*vdd})
 
 * bias with the loads its outputs see in the core
 xdut vdd 0 icg ild iota iserv vb2 bias_gm
@@ -18,34 +19,16 @@ xld lda lda 0 0 sg13_lv_nmos w=40u l=1u ng=8
 vmsv iserv srva 0
 xsv srva srva 0 0 sg13_lv_nmos w=4u l=1u
 
-* the same at 0.9 vdd, for line sensitivity
-xlow vlow 0 icgw ildw iotaw iservw vb2w bias_gm
-vwcg icgw cgaw 0
-xcgw cgaw cgaw cgsw 0 sg13_lv_nmos w=10u l=0.2u ng=2
-xcgrw cgsw 0 0 rppd w=0.4u l=4.3u b=0
-vwota iotaw otaw 0
-xotaw otaw otaw 0 0 sg13_lv_nmos w=10u l=2u ng=2
-vwld ildw ldaw 0
-xldw ldaw ldaw 0 0 sg13_lv_nmos w=40u l=1u ng=8
-vwsv iservw srvw 0
-xsvw srvw srvw 0 0 sg13_lv_nmos w=4u l=1u
-
-* bias with its outputs held at their limits
+* bias with its outputs held at their limits, 0.15 V below the supply
 xlim vlim 0 icgl ildl iotal iservl vb2l bias_gm
 vlsv iservl 0 0.6
-vlcg icgl 0 pwl(0 0 1u {vdd-0.15})
-vlld ildl 0 pwl(0 0 1u {vdd-0.15})
-vlota iotal 0 pwl(0 0 1u 0.7)
-xlimw vlimw 0 icglw ildlw iotalw iservlw vb2lw bias_gm
-vlimw vlimw 0 pwl(0 0 1u {0.9*vdd})
-vlsvw iservlw 0 0.6
-vlcgw icglw 0 pwl(0 0 1u {0.9*vdd-0.15})
-vlldw ildlw 0 pwl(0 0 1u {0.9*vdd-0.15})
-vlotaw iotalw 0 pwl(0 0 1u 0.7)
+vlcg icgl 0 pwl(0 0 1u {vdd-0.15} {tstep} {vdd-0.15} {tstep+1u} {0.9*vdd-0.15})
+vlld ildl 0 pwl(0 0 1u {vdd-0.15} {tstep} {vdd-0.15} {tstep+1u} {0.9*vdd-0.15})
+vlota iotal 0 0.7
 
 .control
-save vdd icg ild iota iserv vb2 vb2w i(vsup) i(vmcg) i(vmota) i(vmld) i(vmsv)
-save i(vwcg) i(vwota) i(vwld) i(vwsv) i(vlcg) i(vlld) i(vlota) i(vlcgw) i(vlldw)
+save vdd icg ild iota iserv vb2 i(vsup) i(vmcg) i(vmota) i(vmld) i(vmsv)
+save i(vlcg) i(vlld) i(vlota)
 save @n.xdut.xmcgc.nsg13_lv_pmos[vdss] @n.xdut.xmldc.nsg13_lv_pmos[vdss]
 save @n.xdut.xmotac.nsg13_lv_pmos[vdss] @n.xdut.xmsvc.nsg13_lv_pmos[vdss]
 save @n.xlim.xmcgc.nsg13_lv_pmos[vdss] @n.xlim.xmldc.nsg13_lv_pmos[vdss]
@@ -54,21 +37,21 @@ save xdut.cg1 xdut.ld1 xdut.ota1 xdut.sv1 xlim.cg1 xlim.ld1 xlim.ota1
 save @n.xdut.xms1.nsg13_lv_pmos[ids] @n.xdut.xms3.nsg13_lv_nmos[ids]
 tran 10n 30u
 
-* currents
-meas tran mcg avg i(vmcg) from=25u to=30u
-meas tran mld avg i(vmld) from=25u to=30u
-meas tran mota avg i(vmota) from=25u to=30u
-meas tran msv avg i(vmsv) from=25u to=30u
-meas tran msup avg i(vsup) from=25u to=30u
-meas tran wcg avg i(vwcg) from=25u to=30u
-meas tran wld avg i(vwld) from=25u to=30u
-meas tran wota avg i(vwota) from=25u to=30u
-meas tran wsv avg i(vwsv) from=25u to=30u
-meas tran lcg avg i(vlcg) from=25u to=30u
-meas tran lld avg i(vlld) from=25u to=30u
-meas tran lota avg i(vlota) from=25u to=30u
-meas tran lcgw avg i(vlcgw) from=25u to=30u
-meas tran lldw avg i(vlldw) from=25u to=30u
+* currents at vdd and at 0.9 vdd
+meas tran mcg avg i(vmcg) from=11u to=15u
+meas tran mld avg i(vmld) from=11u to=15u
+meas tran mota avg i(vmota) from=11u to=15u
+meas tran msv avg i(vmsv) from=11u to=15u
+meas tran msup avg i(vsup) from=11u to=15u
+meas tran lcg avg i(vlcg) from=11u to=15u
+meas tran lld avg i(vlld) from=11u to=15u
+meas tran lota avg i(vlota) from=11u to=15u
+meas tran wcg avg i(vmcg) from=26u to=30u
+meas tran wld avg i(vmld) from=26u to=30u
+meas tran wota avg i(vmota) from=26u to=30u
+meas tran wsv avg i(vmsv) from=26u to=30u
+meas tran wlcg avg i(vlcg) from=26u to=30u
+meas tran wlld avg i(vlld) from=26u to=30u
 let icg_ua = mcg*1e6
 let ild_ua = mld*1e6
 let iota_ua = mota*1e6
@@ -84,27 +67,28 @@ let icg_line = (1 - wcg/mcg)/0.1
 let ild_line = (1 - wld/mld)/0.1
 let iota_line = (1 - wota/mota)/0.1
 let iserv_line = (1 - wsv/msv)/0.1
-let icg_limit_line = (1 - lcgw/lcg)/0.1
-let ild_limit_line = (1 - lldw/lld)/0.1
+let icg_limit_line = (1 - wlcg/lcg)/0.1
+let ild_limit_line = (1 - wlld/lld)/0.1
 
-* headroom is the cascode's vsd less the model's vdsat, at the last point
+* headroom is the cascode's vsd less the model's vdsat, just before the step
+let k = floor(mean(time lt 14.9u)*length(time))
+let supply = v(vdd)[k]
+let icg_headroom_v = v(xdut.cg1)[k] - v(icg)[k] - @n.xdut.xmcgc.nsg13_lv_pmos[vdss][k]
+let ild_headroom_v = v(xdut.ld1)[k] - v(ild)[k] - @n.xdut.xmldc.nsg13_lv_pmos[vdss][k]
+let iota_headroom_v = v(xdut.ota1)[k] - v(iota)[k] - @n.xdut.xmotac.nsg13_lv_pmos[vdss][k]
+let iserv_headroom_v = v(xdut.sv1)[k] - v(iserv)[k] - @n.xdut.xmsvc.nsg13_lv_pmos[vdss][k]
+let icg_limit_headroom_v = v(xlim.cg1)[k] - supply + 0.15 - @n.xlim.xmcgc.nsg13_lv_pmos[vdss][k]
+let ild_limit_headroom_v = v(xlim.ld1)[k] - supply + 0.15 - @n.xlim.xmldc.nsg13_lv_pmos[vdss][k]
+let iota_limit_headroom_v = v(xlim.ota1)[k] - 0.7 - @n.xlim.xmotac.nsg13_lv_pmos[vdss][k]
+let mirror_vsd_v = supply - v(xdut.cg1)[k]
+let icg_v = v(icg)[k]
+let ild_v = v(ild)[k]
+let iota_v = v(iota)[k]
+let vb2_v = v(vb2)[k]
 let n = length(time) - 1
-let supply = v(vdd)[n]
-let icg_headroom_v = v(xdut.cg1)[n] - v(icg)[n] - @n.xdut.xmcgc.nsg13_lv_pmos[vdss][n]
-let ild_headroom_v = v(xdut.ld1)[n] - v(ild)[n] - @n.xdut.xmldc.nsg13_lv_pmos[vdss][n]
-let iota_headroom_v = v(xdut.ota1)[n] - v(iota)[n] - @n.xdut.xmotac.nsg13_lv_pmos[vdss][n]
-let iserv_headroom_v = v(xdut.sv1)[n] - v(iserv)[n] - @n.xdut.xmsvc.nsg13_lv_pmos[vdss][n]
-let icg_limit_headroom_v = v(xlim.cg1)[n] - supply + 0.15 - @n.xlim.xmcgc.nsg13_lv_pmos[vdss][n]
-let ild_limit_headroom_v = v(xlim.ld1)[n] - supply + 0.15 - @n.xlim.xmldc.nsg13_lv_pmos[vdss][n]
-let iota_limit_headroom_v = v(xlim.ota1)[n] - 0.7 - @n.xlim.xmotac.nsg13_lv_pmos[vdss][n]
-let mirror_vsd_v = supply - v(xdut.cg1)[n]
-let icg_v = v(icg)[n]
-let ild_v = v(ild)[n]
-let iota_v = v(iota)[n]
-let vb2_v = v(vb2)[n]
-let vb2_low_v = v(vb2w)[n]
-let startup_leg_ua = @n.xdut.xms1.nsg13_lv_pmos[ids][n]*1e6
-let injector_na = @n.xdut.xms3.nsg13_lv_nmos[ids][n]*1e9
+let vb2_low_v = v(vb2)[n]
+let startup_leg_ua = @n.xdut.xms1.nsg13_lv_pmos[ids][k]*1e6
+let injector_na = @n.xdut.xms3.nsg13_lv_nmos[ids][k]*1e9
 
 print icg_ua ild_ua iota_ua iserv_ua supply_ua own_ua
 print icg_line ild_line iota_line iserv_line icg_limit_line ild_limit_line
