@@ -1,16 +1,16 @@
 * replica_loop
 .subckt replica_loop vdd vss vb1 vb2 repcg repcs iota loopa loopb
 
-* cg replica at 1/4
-xm1r repcg vb1 srcg vss sg13_lv_nmos w=25u l=0.2u ng=5 rfmode=1 ; M1/4, M1's 5 um fingers and length
-xrb1 srcg rb1 vss rppd w=4u l=4.3u b=0 ; four Rb units in series, so 4 Rb holds exactly
-xrb2 rb1 rb2 vss rppd w=4u l=4.3u b=0 ; Rb unit
-xrb3 rb2 rb3 vss rppd w=4u l=4.3u b=0 ; Rb unit
-xrb4 rb3 vss vss rppd w=4u l=4.3u b=0 ; Rb unit
+* cg replica
+xm1r repcg vb1 srcg vss sg13_lv_nmos w=90u l=0.2u ng=18 rfmode=1 ; M1/2
+xrb srcg vss vss rppd w=2u l=4.37u b=0 ; one Rb unit, 2 Rb
 
-* cs replica at 1/4
-xm2r cas loopb vss vss sg13_lv_nmos w=30u l=0.13u ng=3 rfmode=1 ; M2/4, M2's 10 um fingers
-xm2cr repcs vb2 cas vss sg13_lv_nmos w=20u l=0.13u ng=2 rfmode=1 ; M2c/4, the ratio must stay exactly that of M2 so the two drains sit alike
+* cs replica
+xm2r_1 cas loopb vss vss sg13_lv_nmos w=25u l=0.13u ng=3 rfmode=1 ; four of the eight M2 instances
+xm2r_2 cas loopb vss vss sg13_lv_nmos w=25u l=0.13u ng=3 rfmode=1
+xm2r_3 cas loopb vss vss sg13_lv_nmos w=25u l=0.13u ng=3 rfmode=1
+xm2r_4 cas loopb vss vss sg13_lv_nmos w=25u l=0.13u ng=3 rfmode=1
+xm2cr repcs vb2 cas vss sg13_lv_nmos w=120u l=0.13u ng=12 rfmode=1 ; M2c/2, kept exactly in the ratio of M2 so that both drains sit alike
 
 * ota
 * the pair is thick-oxide because xmib's gate (repcg) sits up to 0.6 V above its drain
