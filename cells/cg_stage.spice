@@ -1,6 +1,6 @@
 * cg_stage
 .subckt cg_stage outp rfin vb1 icg vss
-xm1 outp vg1 rfin vss sg13_lv_nmos w=180u l=0.2u ng=36 rfmode=1 ; gm1' 18.8 mS at 1.2 mA, wider costs rfin and outp capacitance
+xm1 outp vg1 rfin vss sg13_lv_nmos w=180u l=0.2u ng=36 rfmode=1 ; gm1' 18 mS at 1.15 mA, wider costs outp capacitance, noise and balance
 
 * rb, two 600 ohm units in parallel
 xrb1 rfin vss vss rppd w=2u l=4.37u b=0
@@ -14,6 +14,14 @@ xrr3 rs3 rs4 vss rppd w=2u l=4.37u b=0
 xrr4 rs4 rs5 vss rppd w=2u l=4.37u b=0
 xrr5 rs5 rs6 vss rppd w=2u l=4.37u b=0
 xrr6 rs6 vss vss rppd w=2u l=4.37u b=0
+
+* supply compensation
+* M1's drain follows vdd and the diode's does not, so a little of icg is drawn off the
+* diode in proportion to outp. about 15 uS of slope cancels the drain conductance of M1.
+xrs1 outp sense vss rhigh w=0.5u l=40u b=0 ; about 110 kohm, keeps rf off the sense
+xcs1 sense vss cap_cmim w=10u l=10u
+xms icg sense msrc vss sg13_lv_nmos w=2u l=0.5u
+xrs2 msrc vss vss rhigh w=0.5u l=20u b=0 ; about 55 kohm, sets the slope and an 8 uA draw at tt
 
 * vb1 filter
 xrf icg vb1 vss rhigh w=0.5u l=20u b=0 ; about 55 kohm, with xcb a 1 MHz filter against supply ripple from the icg mirror

@@ -1,6 +1,6 @@
 * triode_load
 .subckt triode_load vdd vss outp outn repcg repcs ild iserv srva srvb
-xl1 outp srvb vdd vdd sg13_lv_pmos w=18u l=0.13u ng=12 ; R1, twelve 1.5 um units
+xl1 outp srvb vdd vdd sg13_lv_pmos w=18u l=0.13u ng=12 ; R1, twelve 1.5 um units, wide enough for I1 at ss_hot
 xl2 outn srvb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=24 ; R2 = R1/n with n = 2
 xlr1 repcg srvb vdd vdd sg13_lv_pmos w=9u l=0.13u ng=6 ; R1 replica at 1/2
 xlr2 repcs srvb vdd vdd sg13_lv_pmos w=18u l=0.13u ng=12 ; R2 replica at 1/2
