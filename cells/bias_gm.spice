@@ -1,6 +1,6 @@
 * bias_gm
 .subckt bias_gm vdd vss icg ild iota iserv vb2
-.param ncg=5 nld=13 nota=1
+.param ncg=5 nld=5 nota=1
 
 * beta multiplier core
 xmp1 nc pb vdd vdd sg13_lv_pmos w=240u l=0.5u ng=48 ; mirror unit, same as the outputs
