@@ -1,16 +1,75 @@
 * triode_load
 .subckt triode_load vdd vss outp outn repcg repcs ild iserv srva srvb
-xl1 outp srvb vdd vdd sg13_lv_pmos w=18u l=0.13u ng=12 ; R1, twelve 1.5 um units, wide enough for I1 at ss_hot
-xl2 outn srvb vdd vdd sg13_lv_pmos w=36u l=0.13u ng=24 ; R2 = R1/n with n = 2
-xlr1 repcg srvb vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=3 ; R1 replica at 1/4
-xlr2 repcs srvb vdd vdd sg13_lv_pmos w=9u l=0.13u ng=6 ; R2 replica at 1/4
-xld dio dio vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 ; one unit as a diode, ild sets VSD/Vov of the loads
-xmd ild ild vss vss sg13_lv_nmos w=40u l=1u ng=8 ; ild sink mirror
-xms dio ild vss vss sg13_lv_nmos w=40u l=1u ng=8
-xmsv iserv iserv vss vss sg13_lv_nmos w=4u l=1u
-xrg dio srva vss rhigh w=0.5u l=2u b=0 ; isolates the diode from the gate line
+
+* main loads
+xl1 outp srvb vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 ; twelve 2 um units, gate line above vss at ss_hot
+xl2 outn srvb vdd vdd sg13_lv_pmos w=60u l=0.13u ng=30 ; thirty units, R2 = R1/2.5
+
+* replica loads at half
+xlr1 repcg srvb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
+xlr2 repcs srvb vdd vdd sg13_lv_pmos w=30u l=0.13u ng=15
+
+* servo sense units at 0.8 and 1.2 times the load unit current
+xua sensea srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xub senseb srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xid ild ild vss vss sg13_lv_nmos w=12u l=2u ng=3 ; ild is I1/20, three sink units
+xia sinka ild vss vss sg13_lv_nmos w=16u l=2u ng=4
+xib sinkb ild vss vss sg13_lv_nmos w=24u l=2u ng=6
+
+* both cascodes take their gate from sensea, so the two sinks sit at one
+* drain voltage and their ratio holds whatever the difference of the drops
+xca sensea sensea sinka vss sg13_lv_nmos w=8u l=0.5u ng=4
+xcb senseb sensea sinkb vss sg13_lv_nmos w=12u l=0.5u ng=6
+
+* drop divider, tap at 9/16 of the drop of xub
+* the drops are held at 1.78 to 1, whose centred secant reads Rinc/Rdc = 1.4;
+* the curvature of the unit near saturation puts the tangent at the load
+* unit current near 1.5
+xr1 vdd d1 vss rhigh w=0.5u l=5u b=0
+xr2 d1 d2 vss rhigh w=0.5u l=5u b=0
+xr3 d2 d3 vss rhigh w=0.5u l=5u b=0
+xr4 d3 d4 vss rhigh w=0.5u l=5u b=0
+xr5 d4 d5 vss rhigh w=0.5u l=5u b=0
+xr6 d5 d6 vss rhigh w=0.5u l=5u b=0
+xr7 d6 d7 vss rhigh w=0.5u l=5u b=0
+xr8 d7 d8 vss rhigh w=0.5u l=5u b=0
+xr9 d8 tap vss rhigh w=0.5u l=5u b=0
+xr10 tap d10 vss rhigh w=0.5u l=5u b=0
+xr11 d10 d11 vss rhigh w=0.5u l=5u b=0
+xr12 d11 d12 vss rhigh w=0.5u l=5u b=0
+xr13 d12 d13 vss rhigh w=0.5u l=5u b=0
+xr14 d13 d14 vss rhigh w=0.5u l=5u b=0
+xr15 d14 d15 vss rhigh w=0.5u l=5u b=0
+xr16 d15 senseb vss rhigh w=0.5u l=5u b=0
+xct vdd tap cap_cmim w=6u l=6u ; with xcs, keeps the divider ratio up to the loop's crossover
+xcs tap senseb cap_cmim w=5.5u l=5.5u
+
+* error amplifier, first stage
+xtd iserv iserv vss vss sg13_lv_nmos w=16u l=1u ng=4
+xtail tail iserv vss vss sg13_lv_nmos w=16u l=1u ng=4 ; wide, so its vdsat stays under the tail level at ss_hot and 0.99 V
+xin1 mirror sensea tail vss sg13_lv_nmos w=3u l=2u ; high overdrive lifts the pair drains above its source
+xin2 first tap tail vss sg13_lv_nmos w=3u l=2u
+xmp1 mirror mirror vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ; low overdrive leaves the pair its drain headroom
+xmp2 first mirror vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+
+* second stage, reaching vss
+xdrive srva first vdd vdd sg13_lv_pmos w=32u l=1u ng=8
+xsink srva iserv vss vss sg13_lv_nmos w=16u l=1u ng=4
+xrz first zero vss rhigh w=0.5u l=2u b=0
+xcc zero srva cap_cmim w=26u l=26u ; 1 pF miller
+
+* start-up clamp
+* with the gate line high the sense nodes fall to vss, and the tap then
+* wins the pair; xclamp turns the second stage off so the line falls
+xclamp first sensea vdd vdd sg13_lv_pmos w=2u l=0.5u
+
+* gate line
 xcg srvb vdd cap_cmim w=20u l=20u ; 0.6 pF, the gate line follows vdd
 
-* estimated wire load
-xwg srvb vss cparasitic c=10f ; gate line across 46 load fingers
+* estimated wire loads
+xwg srvb vss cparasitic c=15f
+xwa sensea vss cparasitic c=3f
+xwb senseb vss cparasitic c=3f
+xwt tap vss cparasitic c=3f
+xwf first vss cparasitic c=3f
 .ends
