@@ -61,7 +61,7 @@ xcc zero srva cap_cmim w=26u l=26u ; 1 pF miller
 * start-up clamp
 * with the gate line high the sense nodes fall to vss, and the tap then
 * wins the pair; xclamp turns the second stage off so the line falls
-xclamp first sensea vdd vdd sg13_lv_pmos w=2u l=0.5u
+xclamp first sensea vdd vdd sg13_lv_pmos w=8u l=0.25u ng=2 ; must outrun the tail with sensea part way down on a slow supply ramp
 
 * gate line
 xcg srvb vdd cap_cmim w=20u l=20u ; 0.6 pF, the gate line follows vdd
