@@ -47,7 +47,7 @@ xcs tap senseb cap_cmim w=5.5u l=5.5u
 * error amplifier, first stage
 xtd iserv iserv vss vss sg13_lv_nmos w=16u l=1u ng=4
 xtail tail iserv vss vss sg13_lv_nmos w=16u l=1u ng=4 ; wide, so its vdsat stays under the tail level at ss_hot and 0.99 V
-xin1 mirror sensea tail vss sg13_lv_nmos w=3u l=2u ; high overdrive lifts the pair drains above its source
+xin1 mirror sensea tail vss sg13_lv_nmos w=3u l=2u ; long and narrow, so the pair drains clear the tail under the mirror
 xin2 first tap tail vss sg13_lv_nmos w=3u l=2u
 xmp1 mirror mirror vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ; low overdrive leaves the pair its drain headroom
 xmp2 first mirror vdd vdd sg13_lv_pmos w=16u l=1u ng=4
