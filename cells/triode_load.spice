@@ -58,10 +58,14 @@ xsink srva iserv vss vss sg13_lv_nmos w=16u l=1u ng=4
 xrz first zero vss rhigh w=0.5u l=2u b=0
 xcc zero srva cap_cmim w=26u l=26u ; 1 pF miller
 
-* start-up clamp
+* start-up
 * with the gate line high the sense nodes fall to vss, and the tap then
-* wins the pair; xclamp turns the second stage off so the line falls
+* wins the pair; xclamp turns the second stage off so the line falls.
+* below the supply where the bias runs, the weak pulls hold the line at vss
 xclamp first sensea vdd vdd sg13_lv_pmos w=8u l=0.25u ng=2 ; must outrun the tail with sensea part way down on a slow supply ramp
+xpf first vss vdd vdd sg13_lv_pmos w=0.15u l=20u ; about 0.1 uA
+xpm mirror vss vdd vdd sg13_lv_pmos w=0.15u l=20u ; balances xpf
+xpd srva vdd vss vss sg13_lv_nmos w=0.15u l=20u
 
 * gate line
 xcg srvb vdd cap_cmim w=20u l=20u ; 0.6 pF, the gate line follows vdd
