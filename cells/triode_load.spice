@@ -9,61 +9,68 @@ xl2 outn srvb vdd vdd sg13_lv_pmos w=60u l=0.13u ng=30 ; thirty units, R2 = R1/2
 xlr1 repcg srvb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
 xlr2 repcs srvb vdd vdd sg13_lv_pmos w=30u l=0.13u ng=15
 
-* servo sense units at 0.8 and 1.2 times the load unit current
+* servo sense units at 0.6 and 1.4 times the load unit current
 xua sensea srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xub senseb srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xid ild ild vss vss sg13_lv_nmos w=12u l=2u ng=3 ; ild is I1/20, three sink units
-xia sinka ild vss vss sg13_lv_nmos w=16u l=2u ng=4
-xib sinkb ild vss vss sg13_lv_nmos w=24u l=2u ng=6
+xid ild ild vss vss sg13_lv_nmos w=12u l=2u ng=3 ; ild is I1/20, so three units for ild and seven for 7/3 ild
+xia sinka ild vss vss sg13_lv_nmos w=12u l=2u ng=3
+xib sinkb ild vss vss sg13_lv_nmos w=28u l=2u ng=7
 
 * both cascodes take their gate from sensea, so the two sinks sit at one
 * drain voltage and their ratio holds whatever the difference of the drops
-xca sensea sensea sinka vss sg13_lv_nmos w=8u l=0.5u ng=4
-xcb senseb sensea sinkb vss sg13_lv_nmos w=12u l=0.5u ng=6
+xca sensea sensea sinka vss sg13_lv_nmos w=6u l=0.5u ng=3
+xcb senseb sensea sinkb vss sg13_lv_nmos w=14u l=0.5u ng=7
 
-* drop divider, tap at 9/16 of the drop of xub
-* the drops are held at 1.78 to 1, whose centred secant reads Rinc/Rdc = 1.4;
-* the curvature of the unit near saturation puts the tangent at the load
-* unit current near 1.5
+* drop divider, tap at 5/18 of the drop of xub
+* the drops are held at 3.6 to 1, whose centred secant reads Rinc/Rdc = 1.41;
+* the curvature of the unit puts the tangent at the load unit current at 1.5
+* at every corner. the wide spread of the two currents keeps the mismatch
+* of the two units a small part of the difference of their drops
 xr1 vdd d1 vss rhigh w=0.5u l=5u b=0
 xr2 d1 d2 vss rhigh w=0.5u l=5u b=0
 xr3 d2 d3 vss rhigh w=0.5u l=5u b=0
 xr4 d3 d4 vss rhigh w=0.5u l=5u b=0
-xr5 d4 d5 vss rhigh w=0.5u l=5u b=0
-xr6 d5 d6 vss rhigh w=0.5u l=5u b=0
+xr5 d4 tap vss rhigh w=0.5u l=5u b=0
+xr6 tap d6 vss rhigh w=0.5u l=5u b=0
 xr7 d6 d7 vss rhigh w=0.5u l=5u b=0
 xr8 d7 d8 vss rhigh w=0.5u l=5u b=0
-xr9 d8 tap vss rhigh w=0.5u l=5u b=0
-xr10 tap d10 vss rhigh w=0.5u l=5u b=0
+xr9 d8 d9 vss rhigh w=0.5u l=5u b=0
+xr10 d9 d10 vss rhigh w=0.5u l=5u b=0
 xr11 d10 d11 vss rhigh w=0.5u l=5u b=0
 xr12 d11 d12 vss rhigh w=0.5u l=5u b=0
 xr13 d12 d13 vss rhigh w=0.5u l=5u b=0
 xr14 d13 d14 vss rhigh w=0.5u l=5u b=0
 xr15 d14 d15 vss rhigh w=0.5u l=5u b=0
-xr16 d15 senseb vss rhigh w=0.5u l=5u b=0
-xct vdd tap cap_cmim w=6u l=6u ; with xcs, keeps the divider ratio up to the loop's crossover
-xcs tap senseb cap_cmim w=5.5u l=5.5u
+xr16 d15 d16 vss rhigh w=0.5u l=5u b=0
+xr17 d16 d17 vss rhigh w=0.5u l=5u b=0
+xr18 d17 senseb vss rhigh w=0.5u l=5u b=0
+xct vdd tap cap_cmim w=9.5u l=9.5u ; with xcs, keeps the divider ratio up to the loop's crossover
+xcs tap senseb cap_cmim w=6u l=6u
 
 * error amplifier, first stage
-xtd iserv iserv vss vss sg13_lv_nmos w=16u l=1u ng=4
-xtail tail iserv vss vss sg13_lv_nmos w=16u l=1u ng=4 ; wide, so its vdsat stays under the tail level at ss_hot and 0.99 V
-xin1 mirror sensea tail vss sg13_lv_nmos w=3u l=2u ; long and narrow, so the pair drains clear the tail under the mirror
-xin2 first tap tail vss sg13_lv_nmos w=3u l=2u
-xmp1 mirror mirror vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ; low overdrive leaves the pair its drain headroom
-xmp2 first mirror vdd vdd sg13_lv_pmos w=16u l=1u ng=4
+xtd iserv iserv vss vss sg13_lv_nmos w=32u l=0.5u ng=8
+xtail tail iserv vss vss sg13_lv_nmos w=32u l=0.5u ng=8 ; wide, so its vdsat stays under the tail level at ss_hot and 0.99 V
+xin1 mirror sensea tail vss sg13_lv_nmos w=2u l=2.5u ; long and narrow, so the pair drains clear the tail under the mirror
+xin2 first tap tail vss sg13_lv_nmos w=2u l=2.5u
+xmp1 mirror mirror vdd vdd sg13_lv_pmos w=32u l=2u ng=8 ; low overdrive leaves the pair its drain headroom
+xmp2 first mirror vdd vdd sg13_lv_pmos w=32u l=2u ng=8
 
 * second stage, reaching vss
-xdrive srva first vdd vdd sg13_lv_pmos w=32u l=1u ng=8
-xsink srva iserv vss vss sg13_lv_nmos w=16u l=1u ng=4
+xdrive srva first vdd vdd sg13_lv_pmos w=64u l=2u ng=16
+xsink srva iserv vss vss sg13_lv_nmos w=32u l=0.5u ng=8
 xrz first zero vss rhigh w=0.5u l=2u b=0
 xcc zero srva cap_cmim w=26u l=26u ; 1 pF miller
 
 * start-up
-* with the gate line high the sense nodes fall to vss, and the tap then
-* wins the pair; xclamp turns the second stage off so the line falls.
-* below the supply where the bias runs, the weak pulls hold the line at vss
+* with the gate line high the sense units starve and the tap wins the pair.
+* xclamp turns the second stage off once sensea falls, and xstarve pulls the
+* line down once senseb falls; below the supply where the bias runs, the weak
+* pulls hold the line at vss
 xclamp first sensea vdd vdd sg13_lv_pmos w=8u l=0.25u ng=2 ; must outrun the tail with sensea part way down on a slow supply ramp
-xpf first vss vdd vdd sg13_lv_pmos w=0.15u l=20u ; about 0.1 uA
+xsense starve senseb vss vss sg13_lv_nmos w=1u l=0.5u
+xstarve srva starve vss vss sg13_lv_nmos w=2u l=0.13u
+xps starve vss vdd vdd sg13_lv_pmos w=0.15u l=20u ; about 0.1 uA, so starve rises only with senseb under about 0.25 V
+xpf first vss vdd vdd sg13_lv_pmos w=0.15u l=20u
 xpm mirror vss vdd vdd sg13_lv_pmos w=0.15u l=20u ; balances xpf
 xpd srva vdd vss vss sg13_lv_nmos w=0.15u l=20u
 
@@ -76,4 +83,5 @@ xwa sensea vss cparasitic c=3f
 xwb senseb vss cparasitic c=3f
 xwt tap vss cparasitic c=3f
 xwf first vss cparasitic c=3f
+xws starve vss cparasitic c=2f
 .ends
