@@ -68,8 +68,8 @@ xcc zero srva cap_cmim w=26u l=26u ; 1 pF miller
 * pulls hold the line at vss
 xclamp first sensea vdd vdd sg13_lv_pmos w=8u l=0.25u ng=2 ; must outrun the tail with sensea part way down on a slow supply ramp
 xsense starve senseb vss vss sg13_lv_nmos w=0.5u l=1u
-xstarve srva starve vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; must overpower xdrive fully on
-xps starve vss vdd vdd sg13_lv_pmos w=0.3u l=5u ; about 0.5 uA, so starve rises only with senseb under about 0.25 V
+xstarve srva starve vss vss sg13_lv_nmos w=4u l=0.13u ; must overpower xdrive fully on
+xps starve vss vdd vdd sg13_lv_pmos w=0.15u l=20u ; about 0.1 uA, so starve rises only with senseb under about 0.25 V
 xpf first vss vdd vdd sg13_lv_pmos w=0.15u l=20u
 xpm mirror vss vdd vdd sg13_lv_pmos w=0.15u l=20u ; balances xpf
 xpd srva vdd vss vss sg13_lv_nmos w=0.15u l=20u
