@@ -18,7 +18,8 @@ let idd_ma = -i(vdd)*1000
 print idd_ma
 
 * device margins, vds less vdsat
-foreach dev xcg.xm1.nsg13_lv_nmos xcs.xm2.nsg13_lv_nmos xcs.xm2c.nsg13_lv_nmos xrep.xm1r.nsg13_lv_nmos xrep.xm2r.nsg13_lv_nmos xrep.xm2cr.nsg13_lv_nmos xrep.xmt.nsg13_lv_nmos
+* M2 is eight like instances, so one of them stands for all
+foreach dev xcg.xm1.nsg13_lv_nmos xcg.xm1r.nsg13_lv_nmos xcs.xm2_1.nsg13_lv_nmos xcs.xm2c.nsg13_lv_nmos xrep.xm1r.nsg13_lv_nmos xrep.xm2r_1.nsg13_lv_nmos xrep.xm2cr.nsg13_lv_nmos xrep.xmt.nsg13_lv_nmos xload.xtail.nsg13_lv_nmos
   let vds = abs(@n.xdut.xcore.{$dev}[vds])
   let vdsat = abs(@n.xdut.xcore.{$dev}[vdss])
   let ids_ua = abs(@n.xdut.xcore.{$dev}[ids])*1e6
@@ -78,16 +79,30 @@ alter @vsrc[acmag] = 1
 * contribution tables at 4 GHz, as shares of each output's noise power
 foreach out outp outn diff
   noise v($out) vsrc lin 1 4e9 4e9 1
-  let total = onoise_spectrum^2
   let nf_spot = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
   echo "contributions at v($out), spot noise figure $&nf_spot dB"
+  * the port resistor is noiseless, so its share is added to the circuit's own
   let source = 4*1.380649e-23*290*50*(onoise_spectrum/inoise_spectrum)^2
+  let total = onoise_spectrum^2 + source
   let share = 100*source/total
   echo "  source (290 K)  $&share %"
-  foreach dev xcg.xm1.nsg13_lv_nmos xcs.xm2.nsg13_lv_nmos xcs.xm2c.nsg13_lv_nmos xload.xl1.nsg13_lv_pmos xload.xl2.nsg13_lv_pmos xcg.xrb.nr1
+  let m2 = 0
+  foreach k 1 2 3 4 5 6 7 8
+    let m2 = m2 + onoise_n.xdut.xcore.xcs.xm2_{$k}.nsg13_lv_nmos^2
+  end
+  let share = 100*m2/total
+  echo "  M2 (eight instances)  $&share %"
+  let rb = onoise_n.xdut.xcore.xcg.xrb1.nr1^2 + onoise_n.xdut.xcore.xcg.xrb2.nr1^2
+  let share = 100*rb/total
+  echo "  Rb (two units)  $&share %"
+  let listed = source + m2 + rb
+  foreach dev xcg.xm1.nsg13_lv_nmos xcs.xm2c.nsg13_lv_nmos xload.xl1.nsg13_lv_pmos xload.xl2.nsg13_lv_pmos
     let share = 100*onoise_n.xdut.xcore.{$dev}^2/total
+    let listed = listed + onoise_n.xdut.xcore.{$dev}^2
     echo "  $dev  $&share %"
   end
+  let share = 100*(total - listed)/total
+  echo "  the rest  $&share %"
   destroy all
 end
 .endc

@@ -1,6 +1,6 @@
 * bias_gm
 .subckt bias_gm vdd vss icg ild iota iserv vb2
-.param icg=120u ild=135u iota=20u iserv=20u iv2=20u jv2=25 iunit=20u
+.param icg=108u ild=58u iota=20u iserv=20u iv2=20u jv2=25 iunit=20u
 .param fcg={floor(icg/iunit*48 + 0.5)} fld={floor(ild/iunit*48 + 0.5)}
 .param fota={floor(iota/iunit*48 + 0.5)} fserv={floor(iserv/iunit*48 + 0.5)}
 .param fv2={floor(iv2/iunit*48 + 0.5)}

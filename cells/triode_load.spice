@@ -75,7 +75,7 @@ xpm mirror vss vdd vdd sg13_lv_pmos w=0.15u l=20u ; balances xpf
 xpd srva vdd vss vss sg13_lv_nmos w=0.15u l=20u
 
 * gate line
-xcg srvb vdd cap_cmim w=20u l=20u ; 0.6 pF, the gate line follows vdd
+xcg srvb vdd cap_cmim w=40u l=40u ; 2.4 pF, the gate line follows vdd
 
 * estimated wire loads
 xwg srvb vss cparasitic c=15f
