@@ -38,7 +38,9 @@ if abs(final/$idd_op - 1) > 0.02
 end
 set idd_ref = "$&final"
 
-* ramps of 1 us and 1 ms; the slow ramp takes a coarse step
+* ramps of 1 us and 1 ms
+* the slow ramp's step is capped at 0.1 us, because the load servo's start-up
+* snaps in under a microsecond part way up the ramp and a coarser step stalls there
 alterparam held=0
 set worst_settle = 0
 set worst_ratio = 1
@@ -50,7 +52,7 @@ foreach ramp 1u 1m
   if $ramp eq 1u
     tran 10n 41u 0 20n
   else
-    tran 1u 1.04m 0 1u
+    tran 0.1u 1.04m 0 0.1u
   end
   let idd = -i(vdd)
   let n = length(time) - 1
