@@ -39,7 +39,7 @@ end
 set idd_ref = "$&final"
 
 * ramps of 1 us and 1 ms
-* the slow ramp's step is capped at 0.1 us, because the load servo's start-up
+* the slow ramp's step is capped at 50 ns, because the load servo's start-up
 * snaps in under a microsecond part way up the ramp and a coarser step stalls there
 alterparam held=0
 set worst_settle = 0
@@ -52,7 +52,7 @@ foreach ramp 1u 1m
   if $ramp eq 1u
     tran 10n 41u 0 20n
   else
-    tran 0.1u 1.04m 0 0.1u
+    tran 0.05u 1.04m 0 0.05u
   end
   let idd = -i(vdd)
   let n = length(time) - 1
