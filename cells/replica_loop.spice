@@ -15,8 +15,8 @@ xm2cr repcs vb2 cas vss sg13_lv_nmos w=120u l=0.13u ng=12 rfmode=1 ; M2c/2, kept
 * ota
 xmd iota iota vss vss sg13_lv_nmos w=80u l=2u ng=8 ; tail reference, the tail at half of iota
 xmt tail iota vss vss sg13_lv_nmos w=40u l=2u ng=4 ; wide and at half current, so it stays in saturation under the pair at ss_hot and ss_cold
-xmia mir repcs tail vss sg13_hv_nmos w=160u l=2u ng=16 ; thick oxide, its threshold holds the tail below amp at ff_cold; long against drain-induced offset
-xmib amp repcg tail vss sg13_hv_nmos w=160u l=2u ng=16
+xmia mir repcs tail vss sg13_hv_nmos w=320u l=4u ng=32 ; thick oxide, its threshold holds the tail below amp at ff_cold; long against drain-induced offset
+xmib amp repcg tail vss sg13_hv_nmos w=320u l=4u ng=32
 xmla mir mir vdd vdd sg13_lv_pmos w=80u l=4u ng=8 ; long for gain, since amp sits up to 0.2 V off mir
 xmlb amp mir vdd vdd sg13_lv_pmos w=80u l=4u ng=8
 
@@ -25,26 +25,26 @@ xmlb amp mir vdd vdd sg13_lv_pmos w=80u l=4u ng=8
 * from a divider at 3/5 of the way from iota to amp. iota follows the nmos threshold
 * as the cs gate does. the divider is compensated (cf/cc = 3/2), and a matching
 * string on mir draws the same current, so the divider adds no offset.
-xrd1 amp da1 vss rhigh w=0.5u l=88u b=0 ; 240 kohm unit, high so the divider does not load amp
-xrd2 da1 da2 vss rhigh w=0.5u l=88u b=0
-xrd3 da2 da3 vss rhigh w=0.5u l=88u b=0
-xrd4 da3 loopa vss rhigh w=0.5u l=88u b=0
-xrd5 loopa db0 vss rhigh w=0.5u l=88u b=0
-xrd6 db0 db1 vss rhigh w=0.5u l=88u b=0
-xrd7 db1 db2 vss rhigh w=0.5u l=88u b=0
-xrd8 db2 db3 vss rhigh w=0.5u l=88u b=0
-xrd9 db3 db4 vss rhigh w=0.5u l=88u b=0
-xrd10 db4 iota vss rhigh w=0.5u l=88u b=0
-xrm1 mir ma1 vss rhigh w=0.5u l=88u b=0
-xrm2 ma1 ma2 vss rhigh w=0.5u l=88u b=0
-xrm3 ma2 ma3 vss rhigh w=0.5u l=88u b=0
-xrm4 ma3 ma4 vss rhigh w=0.5u l=88u b=0
-xrm5 ma4 ma5 vss rhigh w=0.5u l=88u b=0
-xrm6 ma5 ma6 vss rhigh w=0.5u l=88u b=0
-xrm7 ma6 ma7 vss rhigh w=0.5u l=88u b=0
-xrm8 ma7 ma8 vss rhigh w=0.5u l=88u b=0
-xrm9 ma8 ma9 vss rhigh w=0.5u l=88u b=0
-xrm10 ma9 iota vss rhigh w=0.5u l=88u b=0
+xrd1 amp da1 vss rhigh w=0.5u l=176u b=0 ; 480 kohm unit, high so the divider does not load amp
+xrd2 da1 da2 vss rhigh w=0.5u l=176u b=0
+xrd3 da2 da3 vss rhigh w=0.5u l=176u b=0
+xrd4 da3 loopa vss rhigh w=0.5u l=176u b=0
+xrd5 loopa db0 vss rhigh w=0.5u l=176u b=0
+xrd6 db0 db1 vss rhigh w=0.5u l=176u b=0
+xrd7 db1 db2 vss rhigh w=0.5u l=176u b=0
+xrd8 db2 db3 vss rhigh w=0.5u l=176u b=0
+xrd9 db3 db4 vss rhigh w=0.5u l=176u b=0
+xrd10 db4 iota vss rhigh w=0.5u l=176u b=0
+xrm1 mir ma1 vss rhigh w=0.5u l=176u b=0
+xrm2 ma1 ma2 vss rhigh w=0.5u l=176u b=0
+xrm3 ma2 ma3 vss rhigh w=0.5u l=176u b=0
+xrm4 ma3 ma4 vss rhigh w=0.5u l=176u b=0
+xrm5 ma4 ma5 vss rhigh w=0.5u l=176u b=0
+xrm6 ma5 ma6 vss rhigh w=0.5u l=176u b=0
+xrm7 ma6 ma7 vss rhigh w=0.5u l=176u b=0
+xrm8 ma7 ma8 vss rhigh w=0.5u l=176u b=0
+xrm9 ma8 ma9 vss rhigh w=0.5u l=176u b=0
+xrm10 ma9 iota vss rhigh w=0.5u l=176u b=0
 xca amp vss cap_cmim w=62u l=62u ; 6 pF dominant pole, bottom plate on vss
 xcf amp loopa cap_cmim w=44u l=44u ; 3 pF
 xcc loopa vss cap_cmim w=36u l=36u ; 2 pF
