@@ -13,7 +13,7 @@ vmcg icg cga 0
 xcg cga cga cgs 0 sg13_lv_nmos w=10u l=0.2u ng=2
 xcgr cgs 0 0 rppd w=0.4u l=4.3u b=0
 vmota iota otaa 0
-xota otaa otaa 0 0 sg13_lv_nmos w=10u l=2u ng=2
+xota otaa otaa 0 0 sg13_lv_nmos w=80u l=2u ng=8
 vmld ild lda 0
 xld lda lda 0 0 sg13_lv_nmos w=40u l=1u ng=8
 vmsv iserv srva 0
