@@ -50,14 +50,20 @@ foreach ramp 1u 1m
   alterparam ramp=$ramp
   reset
   if $ramp eq 1u
+    set tstop = 41e-6
     tran 10n 41u 0 20n
   else
+    set tstop = 1.04e-3
     tran 0.05u 1.04m 0 0.05u
   end
   let idd = -i(vdd)
   let n = length(time) - 1
   let vfinal = v(vdd)[n]
   let tend = time[n]
+  if tend < 0.999*$tstop
+    echo "error: ramp $ramp transient stopped at $&tend s"
+    set broken = 1
+  end
   let t90 = -1
   meas tran t90 when v(vdd)=0.9*vfinal cross=1 > /dev/null
   let final = -1
