@@ -13,9 +13,9 @@ xm2r_4 cas loopb vss vss sg13_lv_nmos w=25u l=0.13u ng=3 rfmode=1
 xm2cr repcs vb2 cas vss sg13_lv_nmos w=120u l=0.13u ng=12 rfmode=1 ; M2c/2, kept exactly in the ratio of M2 so that both drains sit alike
 
 * ota
-xmd iota iota vss vss sg13_lv_nmos w=80u l=2u ng=8 ; tail reference, the tail at half of iota
+xmd iota iota vss vss sg13_lv_nmos w=80u l=2u ng=8 ; tail reference, twice the tail
 xmt tail iota vss vss sg13_lv_nmos w=40u l=2u ng=4 ; wide and at half current, so it stays in saturation under the pair at ss_hot and ss_cold
-xmia mir repcs tail vss sg13_hv_nmos w=320u l=4u ng=32 ; thick oxide, its threshold holds the tail below amp at ff_cold; long against drain-induced offset
+xmia mir repcs tail vss sg13_hv_nmos w=320u l=4u ng=32 ; thick oxide, so the tail sits below amp at ff_cold, and long against drain-induced offset
 xmib amp repcg tail vss sg13_hv_nmos w=320u l=4u ng=32
 xmla mir mir vdd vdd sg13_lv_pmos w=80u l=4u ng=8 ; long for gain, since amp sits up to 0.2 V off mir
 xmlb amp mir vdd vdd sg13_lv_pmos w=80u l=4u ng=8
