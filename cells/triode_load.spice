@@ -10,16 +10,24 @@ xlr1 repcg srvb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
 xlr2 repcs srvb vdd vdd sg13_lv_pmos w=30u l=0.13u ng=15
 
 * servo sense units at 0.6 and 1.4 times the load unit current
-xua sensea srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xub senseb srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xid ild ild vss vss sg13_lv_nmos w=12u l=2u ng=3 ; ild is I1/20, so three units for ild and seven for 7/3 ild
-xia sinka ild vss vss sg13_lv_nmos w=12u l=2u ng=3
-xib sinkb ild vss vss sg13_lv_nmos w=28u l=2u ng=7
+* four instances each, because the kit draws one length error per instance
+* whatever its width, and that error sets the ratio that the servo holds
+xua1 sensea srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xua2 sensea srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xua3 sensea srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xua4 sensea srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xub1 senseb srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xub2 senseb srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xub3 senseb srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xub4 senseb srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xid ild ild vss vss sg13_lv_nmos w=12u l=2u ng=3 ; ild is I1/20, three units
+xia sinka ild vss vss sg13_lv_nmos w=48u l=2u ng=12 ; four times ild
+xib sinkb ild vss vss sg13_lv_nmos w=112u l=2u ng=28 ; four times 7/3 ild
 
 * both cascodes take their gate from sensea, so the two sinks sit at one
 * drain voltage and their ratio holds whatever the difference of the drops
-xca sensea sensea sinka vss sg13_lv_nmos w=6u l=0.5u ng=3
-xcb senseb sensea sinkb vss sg13_lv_nmos w=14u l=0.5u ng=7
+xca sensea sensea sinka vss sg13_lv_nmos w=24u l=0.5u ng=12
+xcb senseb sensea sinkb vss sg13_lv_nmos w=56u l=0.5u ng=28
 
 * drop divider, tap at 5/18 of the drop of xub
 * the drops are held at 3.6 to 1, whose centred secant reads Rinc/Rdc = 1.41;
@@ -58,7 +66,7 @@ xmp2 first mirror vdd vdd sg13_lv_pmos w=32u l=2u ng=8
 * second stage, reaching vss
 xdrive srva first vdd vdd sg13_lv_pmos w=64u l=2u ng=16
 xsink srva iserv vss vss sg13_lv_nmos w=32u l=0.5u ng=8
-xrz first zero vss rhigh w=0.5u l=2u b=0
+xrz first zero vss rhigh w=0.5u l=6u b=0 ; its zero offsets the pole of the 2.4 pF gate line
 xcc zero srva cap_cmim w=26u l=26u ; 1 pF miller
 
 * start-up
@@ -79,8 +87,8 @@ xcg srvb vdd cap_cmim w=40u l=40u ; 2.4 pF, the gate line follows vdd
 
 * estimated wire loads
 xwg srvb vss cparasitic c=15f
-xwa sensea vss cparasitic c=3f
-xwb senseb vss cparasitic c=3f
+xwa sensea vss cparasitic c=6f
+xwb senseb vss cparasitic c=6f
 xwt tap vss cparasitic c=3f
 xwf first vss cparasitic c=3f
 xws starve vss cparasitic c=2f
