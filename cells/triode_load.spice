@@ -29,8 +29,8 @@ xib sinkb ild vss vss sg13_lv_nmos w=112u l=2u ng=28 ; four times 7/3 ild
 xca sensea sensea sinka vss sg13_lv_nmos w=24u l=0.5u ng=12
 xcb senseb sensea sinkb vss sg13_lv_nmos w=56u l=0.5u ng=28
 
-* drop divider, tap at 5/18 of the drop of xub
-* the drops are held at 3.6 to 1, whose centred secant reads Rinc/Rdc = 1.41;
+* drop divider, tap at 5/18.3 of the drop of xub
+* the drops are held at 3.66 to 1, whose centred secant reads Rinc/Rdc = 1.41;
 * the curvature of the unit puts the tangent at the load unit current at 1.5
 * at every corner. the wide spread of the two currents keeps the mismatch
 * of the two units a small part of the difference of their drops
@@ -51,7 +51,7 @@ xr14 d13 d14 vss rhigh w=0.5u l=5u b=0
 xr15 d14 d15 vss rhigh w=0.5u l=5u b=0
 xr16 d15 d16 vss rhigh w=0.5u l=5u b=0
 xr17 d16 d17 vss rhigh w=0.5u l=5u b=0
-xr18 d17 senseb vss rhigh w=0.5u l=5u b=0
+xr18 d17 senseb vss rhigh w=0.5u l=6.6u b=0 ; longer, so the tap makes up for the divider current drawn through senseb
 xct vdd tap cap_cmim w=9.5u l=9.5u ; with xcs, keeps the divider ratio up to the loop's crossover
 xcs tap senseb cap_cmim w=6u l=6u
 
