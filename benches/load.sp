@@ -2,7 +2,9 @@ triode_load block bench
 .include cells/triode_load.spice
 .include cells/bias_gm.spice
 
-vdd vdd 0 {vdd}
+* supply held at vdd, or ramped from 0 V
+.param ramp=1u held=1
+vdd vdd 0 dc {vdd} pwl(0 {held*vdd} {ramp} {vdd})
 xdut vdd 0 outp outn repcg repcs ild iserv srv srv triode_load
 xbias vdd 0 icg ild iota iserv vb2 bias_gm
 .nodeset v(xbias.pb)={vdd-0.35} v(xbias.nb)=0.32 v(xbias.nc)=0.68 v(xbias.st)=0.01
@@ -17,6 +19,15 @@ fsinkrp repcg 0 vicg 5
 fsinkrn repcs 0 vicg 12.5
 istepp outp 0 0
 istepn outn 0 0
+
+* mirrors in place of the sinks for the ramp run, since an ideal sink drives
+* its node below vss while the loads are still off
+fmirror 0 mref vicg 0
+xmref mref mref 0 0 sg13_lv_nmos w=4u l=1u
+xmp outp mref 0 0 sg13_lv_nmos w=40u l=1u ng=10
+xmn outn mref 0 0 sg13_lv_nmos w=100u l=1u ng=25
+xmrp repcg mref 0 0 sg13_lv_nmos w=20u l=1u ng=5
+xmrn repcs mref 0 0 sg13_lv_nmos w=50u l=1u ng=12
 
 * gate line at a rail for the start-up runs, used only by tran
 .param hold=0
@@ -83,5 +94,24 @@ end
 let settle_low_us = $settle_low_us
 let settle_high_us = $settle_high_us
 print settle_low_us settle_high_us
+
+* slow supply ramp from 0 V: time that the sense units spend starved once the
+* supply is above 0.6 V, where a gate line held high leaves the loads off
+alterparam hold=0
+alterparam held=0
+alterparam ramp=1m
+reset
+alter fsinkp gain = 0
+alter fsinkn gain = 0
+alter fsinkrp gain = 0
+alter fsinkrn gain = 0
+alter fmirror gain = 1
+* a 1 us step stalls at ff_cold where the bias starts (timestep too small at outp)
+tran 1u 1.1m 0 0.3u
+let starved = (v(vdd) gt 0.6)*((v(vdd) - v(xdut.sensea)) gt 0.2)
+let n = length(time) - 1
+let dt = time[1,n] - time[0,n-1]
+let starved_us = 1e6*n*mean(starved[1,n]*dt)
+print starved_us
 .endc
 .end

@@ -72,12 +72,15 @@ xcc zero srva cap_cmim w=26u l=26u ; 1 pF miller
 * start-up
 * with the gate line high the sense units starve and the tap wins the pair.
 * xclamp turns the second stage off once sensea falls, and xstarve pulls the
-* line down once senseb falls; below the supply where the bias runs, the weak
-* pulls hold the line at vss
+* line down once either sense node falls; below the supply where the bias
+* runs, the weak pulls hold the line at vss.
+* both units starve on a slow ramp at ss_cold, and senseb then stays high
+* because its cascode takes its gate from sensea, so xsensea watches sensea too
 xclamp first sensea vdd vdd sg13_lv_pmos w=8u l=0.25u ng=2 ; must outrun the tail with sensea part way down on a slow supply ramp
-xsense starve senseb vss vss sg13_lv_nmos w=0.5u l=1u
-xstarve srva starve vss vss sg13_lv_nmos w=4u l=0.13u ; must overpower xdrive fully on
-xps starve vss vdd vdd sg13_lv_pmos w=0.15u l=20u ; about 0.1 uA, so starve rises only with senseb under about 0.25 V
+xsense starve senseb either vss sg13_lv_nmos w=0.5u l=1u
+xsensea either sensea vss vss sg13_lv_nmos w=0.5u l=1u
+xstarve srva starve vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ; must overpower xdrive fully on, down to 0.7 V at ss_cold
+xps starve vss vdd vdd sg13_lv_pmos w=0.15u l=20u ; about 0.1 uA, so starve rises only with a sense node under about 0.25 V
 xpf first vss vdd vdd sg13_lv_pmos w=0.15u l=20u
 xpm mirror vss vdd vdd sg13_lv_pmos w=0.15u l=20u ; balances xpf
 xpd srva vdd vss vss sg13_lv_nmos w=0.15u l=20u
