@@ -10,19 +10,27 @@ xlr1 repcg srvb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
 xlr2 repcs srvb vdd vdd sg13_lv_pmos w=30u l=0.13u ng=15
 
 * servo sense units at 0.6 and 1.4 times the load unit current
-xua sensea srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xub senseb srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xid ild ild vss vss sg13_lv_nmos w=12u l=2u ng=3 ; ild is I1/20, so three units for ild and seven for 7/3 ild
-xia sinka ild vss vss sg13_lv_nmos w=12u l=2u ng=3
-xib sinkb ild vss vss sg13_lv_nmos w=28u l=2u ng=7
+* four instances each, because the kit draws one length error per instance
+* whatever its width, and that error sets the ratio that the servo holds
+xua1 sensea srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xua2 sensea srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xua3 sensea srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xua4 sensea srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xub1 senseb srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xub2 senseb srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xub3 senseb srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xub4 senseb srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xid ild ild vss vss sg13_lv_nmos w=12u l=2u ng=3 ; ild is I1/20, three units
+xia sinka ild vss vss sg13_lv_nmos w=48u l=2u ng=12 ; four times ild
+xib sinkb ild vss vss sg13_lv_nmos w=112u l=2u ng=28 ; four times 7/3 ild
 
 * both cascodes take their gate from sensea, so the two sinks sit at one
 * drain voltage and their ratio holds whatever the difference of the drops
-xca sensea sensea sinka vss sg13_lv_nmos w=6u l=0.5u ng=3
-xcb senseb sensea sinkb vss sg13_lv_nmos w=14u l=0.5u ng=7
+xca sensea sensea sinka vss sg13_lv_nmos w=24u l=0.5u ng=12
+xcb senseb sensea sinkb vss sg13_lv_nmos w=56u l=0.5u ng=28
 
-* drop divider, tap at 5/18 of the drop of xub
-* the drops are held at 3.6 to 1, whose centred secant reads Rinc/Rdc = 1.41;
+* drop divider, tap at 5/18.3 of the drop of xub
+* the drops are held at 3.66 to 1, whose centred secant reads Rinc/Rdc = 1.41;
 * the curvature of the unit puts the tangent at the load unit current at 1.5
 * at every corner. the wide spread of the two currents keeps the mismatch
 * of the two units a small part of the difference of their drops
@@ -43,7 +51,7 @@ xr14 d13 d14 vss rhigh w=0.5u l=5u b=0
 xr15 d14 d15 vss rhigh w=0.5u l=5u b=0
 xr16 d15 d16 vss rhigh w=0.5u l=5u b=0
 xr17 d16 d17 vss rhigh w=0.5u l=5u b=0
-xr18 d17 senseb vss rhigh w=0.5u l=5u b=0
+xr18 d17 senseb vss rhigh w=0.5u l=6.6u b=0 ; longer, so the tap makes up for the divider current drawn through senseb
 xct vdd tap cap_cmim w=9.5u l=9.5u ; with xcs, keeps the divider ratio up to the loop's crossover
 xcs tap senseb cap_cmim w=6u l=6u
 
@@ -58,18 +66,21 @@ xmp2 first mirror vdd vdd sg13_lv_pmos w=32u l=2u ng=8
 * second stage, reaching vss
 xdrive srva first vdd vdd sg13_lv_pmos w=64u l=2u ng=16
 xsink srva iserv vss vss sg13_lv_nmos w=32u l=0.5u ng=8
-xrz first zero vss rhigh w=0.5u l=2u b=0
+xrz first zero vss rhigh w=0.5u l=6u b=0 ; its zero offsets the pole of the 2.4 pF gate line
 xcc zero srva cap_cmim w=26u l=26u ; 1 pF miller
 
 * start-up
 * with the gate line high the sense units starve and the tap wins the pair.
 * xclamp turns the second stage off once sensea falls, and xstarve pulls the
-* line down once senseb falls; below the supply where the bias runs, the weak
-* pulls hold the line at vss
+* line down once either sense node falls; below the supply where the bias
+* runs, the weak pulls hold the line at vss.
+* both units starve on a slow ramp at ss_cold, and senseb then stays high
+* because its cascode takes its gate from sensea, so xsensea watches sensea too
 xclamp first sensea vdd vdd sg13_lv_pmos w=8u l=0.25u ng=2 ; must outrun the tail with sensea part way down on a slow supply ramp
-xsense starve senseb vss vss sg13_lv_nmos w=0.5u l=1u
-xstarve srva starve vss vss sg13_lv_nmos w=4u l=0.13u ; must overpower xdrive fully on
-xps starve vss vdd vdd sg13_lv_pmos w=0.15u l=20u ; about 0.1 uA, so starve rises only with senseb under about 0.25 V
+xsense starve senseb either vss sg13_lv_nmos w=0.5u l=1u
+xsensea either sensea vss vss sg13_lv_nmos w=0.5u l=1u
+xstarve srva starve vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ; must overpower xdrive fully on, down to 0.7 V at ss_cold
+xps starve vss vdd vdd sg13_lv_pmos w=0.15u l=20u ; about 0.1 uA, so starve rises only with a sense node under about 0.25 V
 xpf first vss vdd vdd sg13_lv_pmos w=0.15u l=20u
 xpm mirror vss vdd vdd sg13_lv_pmos w=0.15u l=20u ; balances xpf
 xpd srva vdd vss vss sg13_lv_nmos w=0.15u l=20u
@@ -79,8 +90,8 @@ xcg srvb vdd cap_cmim w=40u l=40u ; 2.4 pF, the gate line follows vdd
 
 * estimated wire loads
 xwg srvb vss cparasitic c=15f
-xwa sensea vss cparasitic c=3f
-xwb senseb vss cparasitic c=3f
+xwa sensea vss cparasitic c=6f
+xwb senseb vss cparasitic c=6f
 xwt tap vss cparasitic c=3f
 xwf first vss cparasitic c=3f
 xws starve vss cparasitic c=2f
