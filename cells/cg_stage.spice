@@ -1,19 +1,19 @@
 * cg_stage
 .subckt cg_stage outp rfin vb1 icg vss
-xm1 outp vg1 rfin vss sg13_lv_nmos w=180u l=0.2u ng=36 rfmode=1 ; gm1' 18 mS at 1.15 mA, wider costs outp capacitance, noise and balance
+xm1 outp vg1 rfin vss sg13_lv_nmos w=144u l=0.13u ng=12 rfmode=1 ; short and few fingers, for the least outp capacitance at gm1' + 1/Rb = 24 mS
 
-* rb, two 600 ohm units in parallel
-xrb1 rfin vss vss rppd w=2u l=4.37u b=0
-xrb2 rfin vss vss rppd w=2u l=4.37u b=0
+* rb, three 520 ohm units in parallel
+* 170 ohm keeps vb1 low enough at ss_hot for the icg mirror to stay in saturation
+xrb1 rfin vss vss rppd w=2u l=3.75u b=0
+xrb2 rfin vss vss rppd w=2u l=3.75u b=0
+xrb3 rfin vss vss rppd w=2u l=3.75u b=0
 
-* vb1 reference, M1/12 over 12 Rb
-xm1r icg icg rs1 vss sg13_lv_nmos w=15u l=0.2u ng=3
-xrr1 rs1 rs2 vss rppd w=2u l=4.37u b=0
-xrr2 rs2 rs3 vss rppd w=2u l=4.37u b=0
-xrr3 rs3 rs4 vss rppd w=2u l=4.37u b=0
-xrr4 rs4 rs5 vss rppd w=2u l=4.37u b=0
-xrr5 rs5 rs6 vss rppd w=2u l=4.37u b=0
-xrr6 rs6 vss vss rppd w=2u l=4.37u b=0
+* vb1 reference, one M1 finger over 12 Rb
+xm1r icg icg rs1 vss sg13_lv_nmos w=12u l=0.13u ng=1
+xrr1 rs1 rs2 vss rppd w=2u l=3.75u b=0
+xrr2 rs2 rs3 vss rppd w=2u l=3.75u b=0
+xrr3 rs3 rs4 vss rppd w=2u l=3.75u b=0
+xrr4 rs4 vss vss rppd w=2u l=3.75u b=0
 
 * supply compensation
 * M1's drain follows vdd and the diode's does not, so a little of icg is drawn off the
@@ -30,5 +30,5 @@ xcb vb1 vss cap_cmim w=36u l=36u ; holds vb1 against the drain-gate coupling of 
 * M1 gate
 xrg vb1 vg1 vss rhigh w=0.5u l=20u b=0 ; second section, so the M1 gate sees only its own drain-gate coupling
 xwg1 vg1 vss cparasitic c=10f
-xcg vg1 vss cap_cmim w=52u l=52u ; 4 pF, rf ground for the M1 gate
+xcg vg1 vss cap_cmim w=74u l=74u ; 8 pF, rf ground for the M1 gate, and it halves the ripple that the drain-gate capacitance couples in
 .ends

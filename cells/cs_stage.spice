@@ -1,20 +1,24 @@
 * cs_stage
 .subckt cs_stage outn rfin vctl vb2 vss
-xcc rfin g2 cap_cmim w=36u l=36u ; 2 pF, bottom plate on the gate side
-xcbp g2 vss cparasitic c=15f ; cc bottom plate
+xcc rfin g2 cap_cmim w=52u l=52u ; 4 pF, bottom plate on the gate side, so that little signal is lost to the M2 gate capacitance
+xcbp g2 vss cparasitic c=31f ; cc bottom plate
 xwg2 g2 vss cparasitic c=10f
-xrh vctl g2 vss rhigh w=0.5u l=10u b=0 ; about 30 kohm, puts the cc corner near 3 MHz
+xrh vctl g2 vss rhigh w=0.5u l=10u b=0 ; about 30 kohm, puts the cc corner near 1.3 MHz
 
 * M2 in eight instances, each with its own gate strap, to divide the gate resistance of the rf model
-xm2_1 cas g2 vss vss sg13_lv_nmos w=25u l=0.13u ng=3 rfmode=1
-xm2_2 cas g2 vss vss sg13_lv_nmos w=25u l=0.13u ng=3 rfmode=1
-xm2_3 cas g2 vss vss sg13_lv_nmos w=25u l=0.13u ng=3 rfmode=1
-xm2_4 cas g2 vss vss sg13_lv_nmos w=25u l=0.13u ng=3 rfmode=1
-xm2_5 cas g2 vss vss sg13_lv_nmos w=25u l=0.13u ng=3 rfmode=1
-xm2_6 cas g2 vss vss sg13_lv_nmos w=25u l=0.13u ng=3 rfmode=1
-xm2_7 cas g2 vss vss sg13_lv_nmos w=25u l=0.13u ng=3 rfmode=1
-xm2_8 cas g2 vss vss sg13_lv_nmos w=25u l=0.13u ng=3 rfmode=1
+xm2_1 cas g2 vss vss sg13_lv_nmos w=23u l=0.13u ng=3 rfmode=1
+xm2_2 cas g2 vss vss sg13_lv_nmos w=23u l=0.13u ng=3 rfmode=1
+xm2_3 cas g2 vss vss sg13_lv_nmos w=23u l=0.13u ng=3 rfmode=1
+xm2_4 cas g2 vss vss sg13_lv_nmos w=23u l=0.13u ng=3 rfmode=1
+xm2_5 cas g2 vss vss sg13_lv_nmos w=23u l=0.13u ng=3 rfmode=1
+xm2_6 cas g2 vss vss sg13_lv_nmos w=23u l=0.13u ng=3 rfmode=1
+xm2_7 cas g2 vss vss sg13_lv_nmos w=23u l=0.13u ng=3 rfmode=1
+xm2_8 cas g2 vss vss sg13_lv_nmos w=23u l=0.13u ng=3 rfmode=1
 
-xcv vb2 vss cap_cmim w=26u l=26u ; 1 pF, rf ground at the cascode gate
-xm2c outn vb2 cas vss sg13_lv_nmos w=240u l=0.13u ng=24 rfmode=1 ; wider than M2, its output capacitance trims the balance and phase of OUTN
+* M2c in two instances
+* the mismatch model draws one length error for each instance, and a cascode whose
+* length differs from its replica's moves the M2 drain and so the current ratio
+xcv vb2 vss cap_cmim w=18u l=18u ; 0.5 pF, so that vb2 follows outn a little through the M2c drain-gate capacitance, which brings the supply gain of outn down to that of outp
+xm2c outn vb2 cas vss sg13_lv_nmos w=80u l=0.13u ng=4 rfmode=1
+xm2c_2 outn vb2 cas vss sg13_lv_nmos w=80u l=0.13u ng=4 rfmode=1
 .ends

@@ -1,16 +1,30 @@
 * replica_loop
 .subckt replica_loop vdd vss vb1 vb2 repcg repcs iota loopa loopb
 
-* cg replica
-xm1r repcg vb1 srcg vss sg13_lv_nmos w=90u l=0.2u ng=18 rfmode=1 ; M1/2
-xrb srcg vss vss rppd w=2u l=4.37u b=0 ; one Rb unit, 2 Rb
+* cg replica, M1/2 over 2 Rb, in instances of the M1 finger
+xm1r repcg vb1 srcg vss sg13_lv_nmos w=24u l=0.13u ng=2 rfmode=1
+xm1r_2 repcg vb1 srcg vss sg13_lv_nmos w=24u l=0.13u ng=2 rfmode=1
+xm1r_3 repcg vb1 srcg vss sg13_lv_nmos w=24u l=0.13u ng=2 rfmode=1
+xrb1 srcg vss vss rppd w=2u l=3.75u b=0 ; one Rb unit in parallel with two in series, 2 Rb
+xrb2 srcg rbm vss rppd w=2u l=3.75u b=0
+xrb3 rbm vss vss rppd w=2u l=3.75u b=0
 
-* cs replica
-xm2r_1 cas loopb vss vss sg13_lv_nmos w=25u l=0.13u ng=3 rfmode=1 ; four of the eight M2 instances
-xm2r_2 cas loopb vss vss sg13_lv_nmos w=25u l=0.13u ng=3 rfmode=1
-xm2r_3 cas loopb vss vss sg13_lv_nmos w=25u l=0.13u ng=3 rfmode=1
-xm2r_4 cas loopb vss vss sg13_lv_nmos w=25u l=0.13u ng=3 rfmode=1
-xm2cr repcs vb2 cas vss sg13_lv_nmos w=120u l=0.13u ng=12 rfmode=1 ; M2c/2, kept exactly in the ratio of M2 so that both drains sit alike
+* cs replica, the twelve fingers of four M2 instances
+* one finger an instance, so that the length error that the mismatch model draws
+* for each instance averages over the replica as it does over the eight M2 instances
+xm2r_1 cas loopb vss vss sg13_lv_nmos w=7.667u l=0.13u ng=1 rfmode=1
+xm2r_2 cas loopb vss vss sg13_lv_nmos w=7.667u l=0.13u ng=1 rfmode=1
+xm2r_3 cas loopb vss vss sg13_lv_nmos w=7.667u l=0.13u ng=1 rfmode=1
+xm2r_4 cas loopb vss vss sg13_lv_nmos w=7.667u l=0.13u ng=1 rfmode=1
+xm2r_5 cas loopb vss vss sg13_lv_nmos w=7.667u l=0.13u ng=1 rfmode=1
+xm2r_6 cas loopb vss vss sg13_lv_nmos w=7.667u l=0.13u ng=1 rfmode=1
+xm2r_7 cas loopb vss vss sg13_lv_nmos w=7.667u l=0.13u ng=1 rfmode=1
+xm2r_8 cas loopb vss vss sg13_lv_nmos w=7.667u l=0.13u ng=1 rfmode=1
+xm2r_9 cas loopb vss vss sg13_lv_nmos w=7.667u l=0.13u ng=1 rfmode=1
+xm2r_10 cas loopb vss vss sg13_lv_nmos w=7.667u l=0.13u ng=1 rfmode=1
+xm2r_11 cas loopb vss vss sg13_lv_nmos w=7.667u l=0.13u ng=1 rfmode=1
+xm2r_12 cas loopb vss vss sg13_lv_nmos w=7.667u l=0.13u ng=1 rfmode=1
+xm2cr repcs vb2 cas vss sg13_lv_nmos w=80u l=0.13u ng=4 rfmode=1 ; one of the two M2c instances
 
 * ota
 xmd iota iota vss vss sg13_lv_nmos w=10u l=2u ng=2 ; tail reference

@@ -1,13 +1,43 @@
 * triode_load
 .subckt triode_load vdd vss outp outn repcg repcs ild iserv srva srvb
 
-* main loads
-xl1 outp srvb vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12 ; twelve 2 um units, gate line above vss at ss_hot
-xl2 outn srvb vdd vdd sg13_lv_pmos w=60u l=0.13u ng=30 ; thirty units, R2 = R1/2.5
+* main loads, twelve and thirty 2 um units (R2 = R1/2.5) in instances of two
+* the mismatch model draws one length error for each instance, so the arrays are
+* built of repeated instances, as they are drawn, for their errors to average
+xl1 outp srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xl1_2 outp srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xl1_3 outp srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xl1_4 outp srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xl1_5 outp srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xl1_6 outp srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xl2 outn srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xl2_2 outn srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xl2_3 outn srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xl2_4 outn srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xl2_5 outn srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xl2_6 outn srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xl2_7 outn srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xl2_8 outn srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xl2_9 outn srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xl2_10 outn srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xl2_11 outn srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xl2_12 outn srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xl2_13 outn srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xl2_14 outn srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xl2_15 outn srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * replica loads at half
-xlr1 repcg srvb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
-xlr2 repcs srvb vdd vdd sg13_lv_pmos w=30u l=0.13u ng=15
+xlr1 repcg srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xlr1_2 repcg srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xlr1_3 repcg srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xlr2 repcs srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xlr2_2 repcs srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xlr2_3 repcs srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xlr2_4 repcs srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xlr2_5 repcs srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xlr2_6 repcs srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xlr2_7 repcs srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xlr2_8 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; fifteenth unit
 
 * servo sense units at 0.6 and 1.4 times the load unit current
 xua sensea srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
