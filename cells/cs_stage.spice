@@ -15,10 +15,8 @@ xm2_6 cas g2 vss vss sg13_lv_nmos w=23u l=0.13u ng=3 rfmode=1
 xm2_7 cas g2 vss vss sg13_lv_nmos w=23u l=0.13u ng=3 rfmode=1
 xm2_8 cas g2 vss vss sg13_lv_nmos w=23u l=0.13u ng=3 rfmode=1
 
-* M2c in two instances
-* the mismatch model draws one length error for each instance, and a cascode whose
-* length differs from its replica's moves the M2 drain and so the current ratio
-xcv vb2 vss cap_cmim w=18u l=18u ; 0.5 pF, so that vb2 follows outn a little through the M2c drain-gate capacitance, which brings the supply gain of outn down to that of outp
+* M2c in two instances, one of them copied in the replica
+xcv vb2 vss cap_cmim w=18u l=18u ; 0.5 pF, so that vb2 follows outn a little through the M2c drain-gate capacitance and the supply gain of outn comes closer to that of outp
 xm2c outn vb2 cas vss sg13_lv_nmos w=80u l=0.13u ng=4 rfmode=1
 xm2c_2 outn vb2 cas vss sg13_lv_nmos w=80u l=0.13u ng=4 rfmode=1
 .ends
