@@ -18,7 +18,7 @@ let idd_ma = -i(vdd)*1000
 print idd_ma
 
 * device margins, vds less vdsat
-* M2 is eight like instances, so one of them stands for all
+* like instances of one device, so the first stands for all
 foreach dev xcg.xm1.nsg13_lv_nmos xcg.xm1r.nsg13_lv_nmos xcs.xm2_1.nsg13_lv_nmos xcs.xm2c.nsg13_lv_nmos xrep.xm1r.nsg13_lv_nmos xrep.xm2r_1.nsg13_lv_nmos xrep.xm2cr.nsg13_lv_nmos xrep.xmt.nsg13_lv_nmos xload.xtail.nsg13_lv_nmos
   let vds = abs(@n.xdut.xcore.{$dev}[vds])
   let vdsat = abs(@n.xdut.xcore.{$dev}[vdss])
@@ -33,10 +33,11 @@ let loop_v = v(xdut.loopa)
 print outp_v outn_v gate_v loop_v
 
 * load resistances from a 20 uA dc step, device current from the model, not its gds
+* R1 is six like instances and R2 fifteen
 let vsd1 = v(vdd) - v(outp)
 let vsd2 = v(vdd) - v(outn)
-let id1 = abs(@n.xdut.xcore.xload.xl1.nsg13_lv_pmos[ids])
-let id2 = abs(@n.xdut.xcore.xload.xl2.nsg13_lv_pmos[ids])
+let id1 = 6*abs(@n.xdut.xcore.xload.xl1.nsg13_lv_pmos[ids])
+let id2 = 15*abs(@n.xdut.xcore.xload.xl2.nsg13_lv_pmos[ids])
 set vsd1 = "$&vsd1"
 set vsd2 = "$&vsd2"
 set id1 = "$&id1"
@@ -46,8 +47,8 @@ alter istep2 dc = 20u
 op
 let load1_rdc_ohm = $vsd1/$id1
 let load2_rdc_ohm = $vsd2/$id2
-let load1_rinc_ohm = (v(vdd) - v(outp) - $vsd1)/(abs(@n.xdut.xcore.xload.xl1.nsg13_lv_pmos[ids]) - $id1)
-let load2_rinc_ohm = (v(vdd) - v(outn) - $vsd2)/(abs(@n.xdut.xcore.xload.xl2.nsg13_lv_pmos[ids]) - $id2)
+let load1_rinc_ohm = (v(vdd) - v(outp) - $vsd1)/(6*abs(@n.xdut.xcore.xload.xl1.nsg13_lv_pmos[ids]) - $id1)
+let load2_rinc_ohm = (v(vdd) - v(outn) - $vsd2)/(15*abs(@n.xdut.xcore.xload.xl2.nsg13_lv_pmos[ids]) - $id2)
 let load1_ratio = load1_rinc_ohm/load1_rdc_ohm
 let load2_ratio = load2_rinc_ohm/load2_rdc_ohm
 let load1_vsd_v = $vsd1
@@ -90,17 +91,33 @@ foreach out outp outn diff
   foreach k 1 2 3 4 5 6 7 8
     let m2 = m2 + onoise_n.xdut.xcore.xcs.xm2_{$k}.nsg13_lv_nmos^2
   end
+  let m2c = onoise_n.xdut.xcore.xcs.xm2c.nsg13_lv_nmos^2 + onoise_n.xdut.xcore.xcs.xm2c_2.nsg13_lv_nmos^2
+  let rb = 0
+  foreach k 1 2 3
+    let rb = rb + onoise_n.xdut.xcore.xcg.xrb{$k}.nr1^2
+  end
+  let r1 = onoise_n.xdut.xcore.xload.xl1.nsg13_lv_pmos^2
+  foreach k 2 3 4 5 6
+    let r1 = r1 + onoise_n.xdut.xcore.xload.xl1_{$k}.nsg13_lv_pmos^2
+  end
+  let r2 = onoise_n.xdut.xcore.xload.xl2.nsg13_lv_pmos^2
+  foreach k 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let r2 = r2 + onoise_n.xdut.xcore.xload.xl2_{$k}.nsg13_lv_pmos^2
+  end
+  let m1 = onoise_n.xdut.xcore.xcg.xm1.nsg13_lv_nmos^2
+  let share = 100*m1/total
+  echo "  M1  $&share %"
   let share = 100*m2/total
   echo "  M2 (eight instances)  $&share %"
-  let rb = onoise_n.xdut.xcore.xcg.xrb1.nr1^2 + onoise_n.xdut.xcore.xcg.xrb2.nr1^2
+  let share = 100*m2c/total
+  echo "  M2c (two instances)  $&share %"
+  let share = 100*r1/total
+  echo "  load R1 (six instances)  $&share %"
+  let share = 100*r2/total
+  echo "  load R2 (fifteen instances)  $&share %"
   let share = 100*rb/total
-  echo "  Rb (two units)  $&share %"
-  let listed = source + m2 + rb
-  foreach dev xcg.xm1.nsg13_lv_nmos xcs.xm2c.nsg13_lv_nmos xload.xl1.nsg13_lv_pmos xload.xl2.nsg13_lv_pmos
-    let share = 100*onoise_n.xdut.xcore.{$dev}^2/total
-    let listed = listed + onoise_n.xdut.xcore.{$dev}^2
-    echo "  $dev  $&share %"
-  end
+  echo "  Rb (three units)  $&share %"
+  let listed = source + m1 + m2 + m2c + r1 + r2 + rb
   let share = 100*(total - listed)/total
   echo "  the rest  $&share %"
   destroy all

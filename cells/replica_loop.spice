@@ -37,7 +37,7 @@ xmlb amp mir vdd vdd sg13_lv_pmos w=80u l=4u ng=8
 * level shift and compensation
 * the pair cannot pull amp down to the cs gate level at ff_cold, so loopa is taken
 * from a divider at 3/5 of the way from iota to amp. iota follows the nmos threshold
-* as the cs gate does. the divider is compensated (cf/cc = 3/2), and a matching
+* as the cs gate does. the divider is compensated (cf = 3/2 of all that loopa carries), and a matching
 * string on mir draws the same current, so the divider adds no offset.
 xrd1 amp da1 vss rhigh w=0.5u l=176u b=0 ; 480 kohm unit, high so the divider does not load amp
 xrd2 da1 da2 vss rhigh w=0.5u l=176u b=0
@@ -60,7 +60,7 @@ xrm8 ma7 ma8 vss rhigh w=0.5u l=176u b=0
 xrm9 ma8 ma9 vss rhigh w=0.5u l=176u b=0
 xrm10 ma9 iota vss rhigh w=0.5u l=176u b=0
 xca amp vss cap_cmim w=62u l=62u ; 6 pF dominant pole, bottom plate on vss
-xcf amp loopa cap_cmim w=44u l=44u ; 3 pF
+xcf amp loopa cap_cmim w=80u l=80u ; 9.6 pF, with xcc and the cs gate behind xrh (cc and the M2 gates, about 4.3 pF)
 xcc loopa vss cap_cmim w=36u l=36u ; 2 pF
 
 * estimated wire loads

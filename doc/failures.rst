@@ -4,10 +4,17 @@ Design failures
 Each entry gives what was seen, its cause and the fix. Every figure comes from
 the schematic. Unless another run is named, it was printed by a single
 ``signoff sim signoff/maglessbalun.toml BENCH --corner CORNER`` run of the
-bench that gives the figure, on the cells of that moment.
+bench that gives the figure, on the cells of that moment. A scratch run is a
+copy of a bench or a cell changed for one question and not committed.
+
+The first part covers the first circuit, the second part the circuit of the
+second plan (loads under a servo, split CS device, cascoded bias).
+
+First circuit
+-------------
 
 Load diode starved of current
------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first whole-circuit run at tt had both outputs at 0.25 V, S11 of -5.9 dB
 and an imbalance of -6.3 dB. The ild sink carried 80 uA, so the diode unit set
@@ -15,7 +22,7 @@ the load gate at 0.4 V and the loads had too little overdrive for I1. The sink
 count was raised from 7 to 13 half units. The outputs now sit at 0.98 V at tt.
 
 Loads in saturation at ss_hot
------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With R1 of eight 1.5 um units, the loads left triode at ss_hot (VSD 0.59 V,
 Rinc/Rdc 3.3), the outputs fell to 0.49 V, M1 entered triode, S11 rose to
@@ -29,7 +36,7 @@ ss_cold), so the imbalance row is missed at ss_hot and ff_cold. A servo that
 sets the load gate from a replica drop is the next step.
 
 Noise figure far above its limit
---------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first sizing (M1 100 um / 0.2 um at 1 mA, M2 120 um / 0.13 um at 2 mA,
 n = 2, loads at Rinc/Rdc about 1.6) gives NF of 7.74 dB at tt and 8.56 dB at
@@ -53,7 +60,7 @@ the load drop (6 to 8 units, ild of 200 to 260 uA). The best point reached
 6.9 dB, with the imbalance or phase out of its limit. The row stays open.
 
 Supply ripple on vb1
---------------------
+~~~~~~~~~~~~~~~~~~~~
 
 The first psrr run gave 14.6 dB at tt, and the first whole ``signoff run``
 8.9 dB worst over the mismatch samples of all corners. OUTP followed vdd by 0.72 and OUTN by 0.90. vb1 was
@@ -70,7 +77,7 @@ vdd by 0.94 against 0.99 at OUTN. A cascode on the CG device would remove both
 paths and is the next candidate.
 
 Phase at the slow corners
--------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 After the gate filter was added the phase reached 193.6 deg at ss_cold and
 191.1 deg at ss_hot. The CS path lagged by more than the longer OUTP time
@@ -85,7 +92,7 @@ the triode loads turn every current error into a gain error. Both replica
 ratios are therefore kept exact.
 
 Idle current follows the supply
--------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 startup_time is 59 to 77 us on the 1 ms ramp at every corner, against 20 us.
 The current still follows vdd after vdd has passed 90 percent. At tt, in a
@@ -102,7 +109,7 @@ so the change was reverted. A cascode on M1 together with cascoded PMOS
 mirrors in the bias core is needed.
 
 Cascode on the CG device, tried and set aside
----------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A cascode on M1 (40 um / 0.13 um, gate on vdd through a 55 kohm and 2 pF
 filter, with a matching cascode on the CG replica) raised psrr at tt from 23.0
@@ -116,3 +123,221 @@ with wider loads dropped the gain to 12.3 dB at tt and 9.2 dB at ss_hot before
 the load bias was retuned. The change was reverted. The balance of the two
 paths has to be set again around the cascode, by the current densities of M1
 and M2, before it can land.
+
+Second circuit
+--------------
+
+Noise figure of the second circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the three blocks of the second plan joined (the servo-held loads at
+n = 2.5, M2 as eight instances, the cascoded bias), the first whole
+``signoff run`` gave NF of 6.75 dB at tt and 7.73 dB at ss_hot. At 4 GHz and
+tt the diag bench gives these shares of the differential output noise:
+source 22.7 %, load R1 29.1 %, load R2 19.3 %, M2 14.7 %, M1 7.6 %, Rb 3.9 %,
+M2c 2.6 %. The loads are the largest term, and the row stays open after the
+attempts below. The analysis is in the noise section of the README.
+
+Each attempt below was made once in a block bench with stand-in loads (the
+CG and CS block's own runs) and once as a scratch run on the joined circuit
+(the ``x`` deck for NF at tt and ss_hot, the diag bench for the table at tt).
+
+1. M2 split into eight like instances, each with its own gate strap, which
+   divides the gate resistance of the kit's RF model. Block runs: 7.04 to
+   6.90 dB at tt and 7.59 to 7.41 dB at ss_hot. On the joined circuit, M2 as
+   one 200 um device of 24 fingers (replica 100 um) gives 7.88 dB at tt and
+   8.86 dB at ss_hot, with M2 at 24.5 % of the noise against 14.7 % for the
+   split device. Kept.
+2. A wider M1 (240 um, reference and replica scaled with it). Block runs:
+   7.00 dB at tt and 7.65 dB at ss_hot. Joined circuit: 6.86 and 7.82 dB,
+   with R1 at 26.3 %, R2 21.6 %, M2 16.3 % and M1 6.9 %. The extra drain
+   capacitance moved the imbalance to -1.12 dB at tt and cut the gain at
+   4.8 GHz to 11.8 dB. Not kept.
+3. A higher CG current (icg and ild 25 percent up). Block runs (I1 of
+   1.47 mA): 6.19 dB at tt and 7.56 dB at ss_hot, with vb1 at 1.02 V at
+   ss_hot. Joined circuit: 6.45 dB at tt and 7.79 dB at ss_hot, with R1 at
+   29.2 %, R2 18.6 %, M2 15.5 %, M1 6.0 % and the source 24.1 % at tt. At
+   ss_hot vb1 reaches 1.013 V, the icg mirror leaves saturation, I1 rises only
+   to 1.49 mA and the servo's gate line sits at 3 mV. Not kept, because the
+   gain falls at ss_hot and the power rises to 10.3 mW for 0.3 dB at tt.
+4. The gm-boosted CG of the plan: M1's gate AC-coupled to OUTN, M1 of 60 um
+   at 0.43 mA. Block runs with stand-in loads: 6.68 dB at tt and 7.70 dB at
+   ss_hot, S11 of -14.8 dB, and the local loop stable (152 deg of phase margin
+   at 21 MHz with the port connected, 95 deg at 3.2 GHz with the input open,
+   at tt; 141 and 96 deg at ss_hot). The boost multiplies the CG path's gain
+   by 1 + A at OUTP, so the imbalance was +9.6 dB and the phase 139 deg.
+   Balance would need M1 at a gm/I of about 4 /V, which gives back the noise
+   it saves. Set aside, and the contribution table was not taken.
+
+vb1 reference below the rppd minimum width
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first circuit's vb1 reference resistor was an rppd of 0.4 um width, below
+the kit's minimum. The reference is now built of Rb's own 600 ohm units
+(2 um by 4.37 um), six in series under M1/12, so it also tracks Rb.
+
+Idle current through M1's drain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+M1's drain follows vdd while its diode reference does not, so I1 moved with
+the supply through M1's drain conductance and took the idle current with it.
+A small branch in the CG stage senses OUTP through about 110 kohm and draws
+about 8 uA off the reference in proportion to it, which cancels the drain
+conductance of M1 at DC.
+
+Balance after the cascode gate was decoupled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Once M2c's gate had its own 1 pF to vss, OUTN lost the lag that the cascode
+node had given it, and the balance and phase moved. M2c was widened from
+140 um to 240 um, whose drain capacitance restores OUTN's time constant.
+
+Bias and replica OTA
+~~~~~~~~~~~~~~~~~~~~
+
+- The bias core stalled at ss_cold with its start-up injector sourced on nc.
+  The injector now discharges pb straight to vss.
+- The first vb2 generator let M2's drain fall into triode. vb2 now comes
+  from a device at M2c's current density over an rppd of 40 squares, which
+  sets M2's VDS.
+- A thin-oxide pair in the replica OTA could not bring its output down to
+  the CS gate level at ff_cold (DR12). The OTA keeps a low-voltage pair and
+  takes loopa from a compensated rhigh divider at 2/5 of the way from iota
+  to its output, with a matching string on the mirror side so the divider
+  adds no offset.
+- The cascoded mirrors hold each bias output within a line sensitivity of
+  0.065 (0.057 at 0.99 V at ss_hot), from the bias bench.
+- The replica OTA has a systematic offset of 4.3, 8.2, 13.6 and -2.9 mV at
+  tt, ss_hot, ss_cold and ff_cold (0.9 to 2.7 percent of I2), from the bias
+  block's own runs.
+
+Start-up bench stall and the replica OTA range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- On the joined circuit the 1 ms ramp stopped with "timestep too small" at
+  516 us at tt (vdd 0.62 V) and at 800 us at ss_cold. The stall is physical.
+  While the bias core turns on, the load servo's start-up aid rings at about
+  10 MHz for 1.5 us at tt, and at ss_cold and ff_cold it holds the gate line
+  up until the starved-unit detector trips and then pulls it to vss in 0.3 to
+  0.5 us. A 1 us step cannot follow these events. The slow ramp's step is
+  capped at 50 ns, which runs all four corners, and a ramp transient that
+  stops early now fails both start-up figures. The bench takes 37 to 49 s a
+  corner.
+- With the supply held at 0.9 vdd and then ramped to vdd (scratch deck), the
+  idle current's line sensitivity was 0.21 at tt, 1.21 at ff_cold and 0.62 at
+  ss_cold. At ff_cold the replica OTA's output sat 46 mV above its tail with
+  the input pair in triode, at ss_cold its output was stuck high against its
+  PMOS load, and the loop was 16 to 31 mV off. A low-voltage pair of
+  4 um / 8 um with a wide tail left the tail at 0.10 V at ss_hot (76 mV into
+  triode) and the pair in triode at ff_cold, with offsets of 13 to 27 mV,
+  because its gate-source drop rises most at hot. The OTA now has a
+  thick-oxide pair of 320 um / 4 um, a tail at half of iota, a mirror of
+  4 um length, and takes loopa at 3/5 of a compensated divider of 480 kohm
+  units. Its systematic offset is -0.13, +0.82, +1.07 and -1.25 mV at tt,
+  ss_hot, ss_cold and ff_cold, its sigma over 20 samples 0.35 mV, its tail
+  margin 224, 102, 116 and 383 mV, and the replica loop keeps 74 to 77 deg of
+  phase margin with the servo closed. ff_cold and ss_cold then hold a line
+  sensitivity of 0.08 and 0.14.
+- The ff_cold mismatch sample 15 that gave an operating point 1.17 V away
+  from the end of the supply ramp was not a second state. The operating
+  point did not converge on the old OTA's divider nodes, and ngspice fell
+  back to the supply's value at t = 0, 0 V. With the present OTA all 80
+  samples converge within 0.007 mV of the ramp.
+- Once the replica loop held the ratio it was built for, the old balance,
+  which had leaned on the OTA's errors, moved from -0.24, -0.57, +0.33 and
+  -0.67 dB to -0.35, -0.86, -0.47 and +1.08 dB at tt, ss_hot, ss_cold and
+  ff_cold, and the gain at ff_cold fell from 12.16 to 11.31 dB. The balance
+  of the stages had to be set again (see below).
+
+Load servo
+~~~~~~~~~~
+
+- The servo first sensed two units at 0.8 and 1.2 times the load unit
+  current. Their mismatch was a large part of the small difference of their
+  drops, so the held ratio spread widely over mismatch samples. The sense
+  currents are now 0.6 and 1.4 times the unit current.
+- With its gate line high the sense units starve and the tap wins the error
+  pair, which can hold the line high. A clamp turns the second stage off once
+  sensea falls, a starved-unit detector pulls the line down once senseb
+  falls, and weak pulls hold the line at vss until the bias runs. The clamp
+  and the detector were sized to win on the 1 ms ramp and in every mismatch
+  sample of the load bench.
+- The kit's mismatch model draws one length error per instance, so one
+  wide sense device does not average it. Each sense unit is now four
+  repeated 2 um instances, with sinks and cascodes four times larger. The
+  spread of the held ratio over 20 samples at tt went from 1.32 to 1.58 to
+  1.34 to 1.52, for 0.55 mA more supply current. A larger error pair
+  (8 um / 5 um) cut the servo's margin to 34 to 38 deg, and 2 um / 10 um put
+  its tail into triode at ss_hot. The pair stays 2 um / 2.5 um.
+- The servo's zero resistor was lengthened from 2 um to 6 um, which raised
+  pm_srv at tt, ss_cold and ff_cold from 61, 60 and 58 deg to 73, 73 and
+  69 deg. 8 um starts to lose margin at ss_cold.
+- On the 1 ms ramp at ss_cold both sense units starve. senseb cannot fall,
+  because its cascode takes its gate from sensea, and the clamp cannot beat
+  the tail below 0.8 V, so the gate line sat near 0.37 V while vdd went from
+  0.4 to 0.8 V, with OUTP at 0 V. The start-up detector now watches sensea
+  as well and pulls harder, which cut the starved time on the load bench's
+  slow ramp from 204 to 107 us at ss_cold and from 148 to 66 us at ss_hot.
+- With the 0.6 pF line capacitor the gate line followed vdd by only 0.81 at
+  100 MHz, so the load current moved with the ripple (scratch run of the
+  joined circuit at tt). A 2.4 pF line capacitor brings it to 0.94. The
+  servo's phase margin fell from 72 to about 60 deg with it.
+
+Slow settling of the CS gate at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the three blocks were joined with the wider Cc, the function bench at
+ss_cold stopped with its outputs still moving 72 mV in the 5 us before the
+tone, and startup_time at ss_cold was 20.7 us (``signoff run``). A scratch
+start-up transient showed the replica OTA's output at its upper rail from
+3 us on, while loopa crept from 0.39 to 0.62 V over 30 us. loopa must charge
+the CS gate node (Cc of 4 pF and the M2 gates, about 4.3 pF behind the
+30 kohm of xrh) through the divider's 1.15 Mohm, so its compensation (3 pF
+over 2 pF) no longer matched the divider at low frequency. A larger xrh
+(300 kohm) changed nothing. xcf is now 9.6 pF, 3/2 of all that loopa carries,
+and the outputs settle within 12 us at ss_cold; startup_time is 7.9 us there
+and the replica loop keeps 66 to 67 deg of margin.
+
+Supply rejection of the second circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- On the joined circuit the worst psrr of 20 samples was 22.7, 20.2, 21.0
+  and 26.7 dB at tt, ss_hot, ss_cold and ff_cold. At tt and 100 MHz,
+  OUTP - OUTN carried -0.041 - 0.040j per volt of vdd (scratch run). With
+  rfin forced quiet it was -0.222 (OUTP 0.79 against OUTN 1.01), so M1's
+  drain conductance unbalances the outputs directly and the rfin ripple
+  (0.028 at -10 deg) cancels most of it. The quadrature part comes from that
+  rfin ripple, whose phase the port's DC block sets at 100 MHz. It is about
+  0.043 at ss_hot, which holds the nominal figure near 27.3 dB there even
+  with the in-phase part nulled.
+- Forcing the load gate line's ripple from 0.85 to 1.05 of vdd moved
+  OUTP - OUTN only from 0.060 to 0.053 at tt, because one line moves both
+  loads. The line is not a lever.
+- vb2 ripple lowers OUTN's supply gain by about 0.3 per unit of ripple at
+  every corner, which cancels the in-phase part. vb2 is now partly decoupled
+  to vdd (0.55 pF, 19 um square) and carries about 0.25 of the ripple. Worst
+  of 20 samples at tt, ss_hot, ss_cold and ff_cold: 27.3, 23.7, 25.4 and
+  29.3 dB with 17 um, 26.9, 24.3, 26.1 and 27.1 dB with 19 um, 26.0, 24.8,
+  26.7 and 25.3 dB with 21 um. The nominal figures went from 24.9, 21.8,
+  22.3 and 28.9 dB to 27.8, 26.7, 27.4 and 28.6 dB.
+- The spread over samples follows the difference of the two outputs' DC
+  drops: psrr runs from 23.7 dB at +30 mV to 29.8 dB at -10 mV. All
+  load-type PMOS devices scaled by 1.25 (scratch run) gave 27.5, 26.0, 26.4
+  and 28.3 dB worst of 20, and lift the ss_hot gate line to 0.107 V, at a
+  cost of 0.6 dB of gain at 4 GHz because the servo holds the same ratio at a
+  smaller drop.
+- An ideal supply-proportional sink of about 1 mS at rfin (scratch run)
+  quiets rfin and removes the quadrature part, but the in-phase part then
+  grows to -0.17 to -0.22 and balancing it with vb2 spreads from 22.1 to
+  37.7 dB over the corners. Set aside.
+
+Noise bench and diagnostic bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The source resistor's ``temp=16.85`` put it at 317 K in ngspice 45, so
+  every NF read 0.07 to 0.14 dB high. The port resistor is now noiseless and
+  the bench prints F = 1 + inoise^2/(4 k 290 K 50 ohm); a test runs the
+  same computation on a matched resistive pad.
+- The diag bench's first contribution tables left the noiseless port's share
+  out of the total, so the shares summed to 129 percent at the differential
+  output. The source's share is now added to the total.
