@@ -1,6 +1,6 @@
 * cg_stage
 .subckt cg_stage outp rfin vb1 icg vss
-xm1 outp vg1 rfin vss sg13_lv_nmos w=144u l=0.13u ng=12 rfmode=1 ; short and few fingers, for the least outp capacitance at gm1' + 1/Rb = 24 mS
+xm1 outp vg1 rfin vss sg13_lv_nmos w=138u l=0.13u ng=12 rfmode=1 ; short and few fingers, for the least outp capacitance; the width also sets the outp pole that balances the ss corners against ff_cold
 
 * rb, three 520 ohm units in parallel
 * 170 ohm keeps vb1 low enough at ss_hot for the icg mirror to stay in saturation
@@ -9,7 +9,7 @@ xrb2 rfin vss vss rppd w=2u l=3.75u b=0
 xrb3 rfin vss vss rppd w=2u l=3.75u b=0
 
 * vb1 reference, one M1 finger over 12 Rb
-xm1r icg icg rs1 vss sg13_lv_nmos w=12u l=0.13u ng=1
+xm1r icg icg rs1 vss sg13_lv_nmos w=11.5u l=0.13u ng=1
 xrr1 rs1 rs2 vss rppd w=2u l=3.75u b=0
 xrr2 rs2 rs3 vss rppd w=2u l=3.75u b=0
 xrr3 rs3 rs4 vss rppd w=2u l=3.75u b=0

@@ -1,30 +1,53 @@
 * replica_loop
 .subckt replica_loop vdd vss vb1 vb2 repcg repcs iota loopa loopb
 
-* cg replica, M1/2 over 2 Rb, in instances of the M1 finger
-xm1r repcg vb1 srcg vss sg13_lv_nmos w=24u l=0.13u ng=2 rfmode=1
-xm1r_2 repcg vb1 srcg vss sg13_lv_nmos w=24u l=0.13u ng=2 rfmode=1
-xm1r_3 repcg vb1 srcg vss sg13_lv_nmos w=24u l=0.13u ng=2 rfmode=1
-xrb1 srcg vss vss rppd w=2u l=3.75u b=0 ; one Rb unit in parallel with two in series, 2 Rb
-xrb2 srcg rbm vss rppd w=2u l=3.75u b=0
-xrb3 rbm vss vss rppd w=2u l=3.75u b=0
+* cg replica at full scale, one M1 finger an instance, over Rb
+* full scale, because replica mismatch set most of the imbalance spread at half
+xm1r repcg vb1 srcg vss sg13_lv_nmos w=11.5u l=0.13u ng=1 rfmode=1
+xm1r_2 repcg vb1 srcg vss sg13_lv_nmos w=11.5u l=0.13u ng=1 rfmode=1
+xm1r_3 repcg vb1 srcg vss sg13_lv_nmos w=11.5u l=0.13u ng=1 rfmode=1
+xm1r_4 repcg vb1 srcg vss sg13_lv_nmos w=11.5u l=0.13u ng=1 rfmode=1
+xm1r_5 repcg vb1 srcg vss sg13_lv_nmos w=11.5u l=0.13u ng=1 rfmode=1
+xm1r_6 repcg vb1 srcg vss sg13_lv_nmos w=11.5u l=0.13u ng=1 rfmode=1
+xm1r_7 repcg vb1 srcg vss sg13_lv_nmos w=11.5u l=0.13u ng=1 rfmode=1
+xm1r_8 repcg vb1 srcg vss sg13_lv_nmos w=11.5u l=0.13u ng=1 rfmode=1
+xm1r_9 repcg vb1 srcg vss sg13_lv_nmos w=11.5u l=0.13u ng=1 rfmode=1
+xm1r_10 repcg vb1 srcg vss sg13_lv_nmos w=11.5u l=0.13u ng=1 rfmode=1
+xm1r_11 repcg vb1 srcg vss sg13_lv_nmos w=11.5u l=0.13u ng=1 rfmode=1
+xm1r_12 repcg vb1 srcg vss sg13_lv_nmos w=11.5u l=0.13u ng=1 rfmode=1
+xrb1 srcg vss vss rppd w=2u l=3.75u b=0
+xrb2 srcg vss vss rppd w=2u l=3.75u b=0
+xrb3 srcg vss vss rppd w=2u l=3.75u b=0
 
-* cs replica, the twelve fingers of four M2 instances
-* one finger an instance, so that the length error that the mismatch model draws
-* for each instance averages over the replica as it does over the eight M2 instances
-xm2r_1 cas loopb vss vss sg13_lv_nmos w=7.667u l=0.13u ng=1 rfmode=1
-xm2r_2 cas loopb vss vss sg13_lv_nmos w=7.667u l=0.13u ng=1 rfmode=1
-xm2r_3 cas loopb vss vss sg13_lv_nmos w=7.667u l=0.13u ng=1 rfmode=1
-xm2r_4 cas loopb vss vss sg13_lv_nmos w=7.667u l=0.13u ng=1 rfmode=1
-xm2r_5 cas loopb vss vss sg13_lv_nmos w=7.667u l=0.13u ng=1 rfmode=1
-xm2r_6 cas loopb vss vss sg13_lv_nmos w=7.667u l=0.13u ng=1 rfmode=1
-xm2r_7 cas loopb vss vss sg13_lv_nmos w=7.667u l=0.13u ng=1 rfmode=1
-xm2r_8 cas loopb vss vss sg13_lv_nmos w=7.667u l=0.13u ng=1 rfmode=1
-xm2r_9 cas loopb vss vss sg13_lv_nmos w=7.667u l=0.13u ng=1 rfmode=1
-xm2r_10 cas loopb vss vss sg13_lv_nmos w=7.667u l=0.13u ng=1 rfmode=1
-xm2r_11 cas loopb vss vss sg13_lv_nmos w=7.667u l=0.13u ng=1 rfmode=1
-xm2r_12 cas loopb vss vss sg13_lv_nmos w=7.667u l=0.13u ng=1 rfmode=1
-xm2cr repcs vb2 cas vss sg13_lv_nmos w=80u l=0.13u ng=4 rfmode=1 ; one of the two M2c instances
+* cs replica at full scale, one M2 finger an instance
+* the mismatch model draws one length error for each instance, so single
+* fingers average the replica's error over many draws
+xm2r_1 cas loopb vss vss sg13_lv_nmos w=6.333u l=0.13u ng=1 rfmode=1
+xm2r_2 cas loopb vss vss sg13_lv_nmos w=6.333u l=0.13u ng=1 rfmode=1
+xm2r_3 cas loopb vss vss sg13_lv_nmos w=6.333u l=0.13u ng=1 rfmode=1
+xm2r_4 cas loopb vss vss sg13_lv_nmos w=6.333u l=0.13u ng=1 rfmode=1
+xm2r_5 cas loopb vss vss sg13_lv_nmos w=6.333u l=0.13u ng=1 rfmode=1
+xm2r_6 cas loopb vss vss sg13_lv_nmos w=6.333u l=0.13u ng=1 rfmode=1
+xm2r_7 cas loopb vss vss sg13_lv_nmos w=6.333u l=0.13u ng=1 rfmode=1
+xm2r_8 cas loopb vss vss sg13_lv_nmos w=6.333u l=0.13u ng=1 rfmode=1
+xm2r_9 cas loopb vss vss sg13_lv_nmos w=6.333u l=0.13u ng=1 rfmode=1
+xm2r_10 cas loopb vss vss sg13_lv_nmos w=6.333u l=0.13u ng=1 rfmode=1
+xm2r_11 cas loopb vss vss sg13_lv_nmos w=6.333u l=0.13u ng=1 rfmode=1
+xm2r_12 cas loopb vss vss sg13_lv_nmos w=6.333u l=0.13u ng=1 rfmode=1
+xm2r_13 cas loopb vss vss sg13_lv_nmos w=6.333u l=0.13u ng=1 rfmode=1
+xm2r_14 cas loopb vss vss sg13_lv_nmos w=6.333u l=0.13u ng=1 rfmode=1
+xm2r_15 cas loopb vss vss sg13_lv_nmos w=6.333u l=0.13u ng=1 rfmode=1
+xm2r_16 cas loopb vss vss sg13_lv_nmos w=6.333u l=0.13u ng=1 rfmode=1
+xm2r_17 cas loopb vss vss sg13_lv_nmos w=6.333u l=0.13u ng=1 rfmode=1
+xm2r_18 cas loopb vss vss sg13_lv_nmos w=6.333u l=0.13u ng=1 rfmode=1
+xm2r_19 cas loopb vss vss sg13_lv_nmos w=6.333u l=0.13u ng=1 rfmode=1
+xm2r_20 cas loopb vss vss sg13_lv_nmos w=6.333u l=0.13u ng=1 rfmode=1
+xm2r_21 cas loopb vss vss sg13_lv_nmos w=6.333u l=0.13u ng=1 rfmode=1
+xm2r_22 cas loopb vss vss sg13_lv_nmos w=6.333u l=0.13u ng=1 rfmode=1
+xm2r_23 cas loopb vss vss sg13_lv_nmos w=6.333u l=0.13u ng=1 rfmode=1
+xm2r_24 cas loopb vss vss sg13_lv_nmos w=6.333u l=0.13u ng=1 rfmode=1
+xm2cr repcs vb2 cas vss sg13_lv_nmos w=110u l=0.13u ng=5 rfmode=1
+xm2cr_2 repcs vb2 cas vss sg13_lv_nmos w=110u l=0.13u ng=5 rfmode=1
 
 * ota
 xmd iota iota vss vss sg13_lv_nmos w=80u l=2u ng=8 ; tail reference, twice the tail

@@ -1,43 +1,101 @@
 * triode_load
 .subckt triode_load vdd vss outp outn repcg repcs ild iserv srva srvb
 
-* main loads, twelve and thirty 2 um units (R2 = R1/2.5) in instances of two
+* main loads, twelve and thirty 2 um units (R2 = R1/2.5), one unit an instance
 * the mismatch model draws one length error for each instance, so the arrays are
-* built of repeated instances, as they are drawn, for their errors to average
-xl1 outp srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xl1_2 outp srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xl1_3 outp srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xl1_4 outp srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xl1_5 outp srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xl1_6 outp srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xl2 outn srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xl2_2 outn srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xl2_3 outn srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xl2_4 outn srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xl2_5 outn srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xl2_6 outn srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xl2_7 outn srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xl2_8 outn srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xl2_9 outn srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xl2_10 outn srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xl2_11 outn srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xl2_12 outn srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xl2_13 outn srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xl2_14 outn srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xl2_15 outn srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+* built of single units, as they are drawn, for their errors to average
+xl1 outp srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl1_2 outp srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl1_3 outp srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl1_4 outp srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl1_5 outp srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl1_6 outp srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl1_7 outp srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl1_8 outp srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl1_9 outp srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl1_10 outp srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl1_11 outp srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl1_12 outp srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl2 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl2_2 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl2_3 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl2_4 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl2_5 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl2_6 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl2_7 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl2_8 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl2_9 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl2_10 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl2_11 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl2_12 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl2_13 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl2_14 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl2_15 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl2_16 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl2_17 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl2_18 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl2_19 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl2_20 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl2_21 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl2_22 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl2_23 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl2_24 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl2_25 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl2_26 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl2_27 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl2_28 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl2_29 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xl2_30 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* replica loads at half
-xlr1 repcg srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xlr1_2 repcg srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xlr1_3 repcg srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xlr2 repcs srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xlr2_2 repcs srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xlr2_3 repcs srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xlr2_4 repcs srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xlr2_5 repcs srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xlr2_6 repcs srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xlr2_7 repcs srvb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xlr2_8 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; fifteenth unit
+
+* replica loads, twelve and thirty-two units, one unit an instance
+* the replica ratio is 2.67 against the main 2.5, so the cs stage runs 7 percent
+* above the load ratio. that recentres the balance left by the wider M2c and
+* lowers the noise figure a little
+xlr1 repcg srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr1_2 repcg srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr1_3 repcg srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr1_4 repcg srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr1_5 repcg srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr1_6 repcg srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr1_7 repcg srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr1_8 repcg srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr1_9 repcg srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr1_10 repcg srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr1_11 repcg srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr1_12 repcg srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr2 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr2_2 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr2_3 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr2_4 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr2_5 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr2_6 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr2_7 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr2_8 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr2_9 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr2_10 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr2_11 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr2_12 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr2_13 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr2_14 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr2_15 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr2_16 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr2_17 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr2_18 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr2_19 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr2_20 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr2_21 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr2_22 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr2_23 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr2_24 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr2_25 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr2_26 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr2_27 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr2_28 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr2_29 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr2_30 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr2_31 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr2_32 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * servo sense units at 0.6 and 1.4 times the load unit current
 * four instances each, because the kit draws one length error per instance
