@@ -30,13 +30,23 @@ xc2 vdd pc cap_cmim w=26u l=26u
 
 * outputs
 xmcg cg1 pb vdd vdd sg13_lv_pmos w={fcg*5u} l=0.5u ng={fcg}
-xmcgc icg pc cg1 vdd sg13_lv_pmos w={fcg*5u} l=1u ng={fcg} ; holds icg within 3 percent with 0.15 V across the pair at ss_hot
+xmcgc icg gcg cg1 vdd sg13_lv_pmos w={fcg*5u} l=1u ng={fcg}
 xmld ld1 pb vdd vdd sg13_lv_pmos w={fld*5u} l=0.5u ng={fld}
 xmldc ild pc ld1 vdd sg13_lv_pmos w={fld*5u} l=1u ng={fld}
 xmota ota1 pb vdd vdd sg13_lv_pmos w={fota*5u} l=0.5u ng={fota}
 xmotac iota pc ota1 vdd sg13_lv_pmos w={fota*5u} l=1u ng={fota}
 xmsv sv1 pb vdd vdd sg13_lv_pmos w={fserv*5u} l=0.5u ng={fserv}
 xmsvc iserv pc sv1 vdd sg13_lv_pmos w={fserv*5u} l=1u ng={fserv}
+
+* icg cascode regulator
+* icg sees only vdd less vb1, 0.13 V at ss_hot and 0.9 vdd, too little for a cascode in
+* saturation, so an amplifier drives the cascode gate to hold xmcg at the vsd of xmp1.
+* the pair is thick oxide so that its tail sits below the cascode gate at every corner.
+xmra ra x1 rt vss sg13_hv_nmos w=40u l=2u ng=4
+xmrb gcg cg1 rt vss sg13_hv_nmos w=40u l=2u ng=4
+xmrl ra ra vdd vdd sg13_lv_pmos w=10u l=2u ng=2
+xmrm gcg ra vdd vdd sg13_lv_pmos w=10u l=2u ng=2
+xmrt rt nb vss vss sg13_lv_nmos w=5u l=2u ng=1 ; a quarter of xmn1
 
 * cs cascode gate
 xmv2 v2d pb vdd vdd sg13_lv_pmos w={fv2*5u} l=0.5u ng={fv2} ; no cascode, since v2d comes within 0.1 V of vdd at ss_hot
@@ -50,6 +60,8 @@ xw1 pb vss cparasitic c=5f
 xw2 nb vss cparasitic c=5f
 xw3 nc vss cparasitic c=5f
 xw9 y1 vss cparasitic c=2f
+xw10 gcg vss cparasitic c=5f
+xw11 cg1 vss cparasitic c=5f
 xw4 pc vss cparasitic c=5f
 xw5 st vss cparasitic c=2f
 xw6 icg vss cparasitic c=20f

@@ -27,8 +27,8 @@ xm2r_12 cas loopb vss vss sg13_lv_nmos w=7.667u l=0.13u ng=1 rfmode=1
 xm2cr repcs vb2 cas vss sg13_lv_nmos w=80u l=0.13u ng=4 rfmode=1 ; one of the two M2c instances
 
 * ota
-xmd iota iota vss vss sg13_lv_nmos w=80u l=2u ng=8 ; tail reference, twice the tail
-xmt tail iota vss vss sg13_lv_nmos w=40u l=2u ng=4 ; wide and at half current, so it stays in saturation under the pair at ss_hot and ss_cold
+xmd iota iota vss vss sg13_lv_nmos w=80u l=2u ng=8 ; tail reference, sixteen times the tail
+xmt tail iota vss vss sg13_lv_nmos w=5u l=2u ng=1 ; low current lifts the tail above its vdsat at ss_hot and 0.9 vdd
 xmia mir repcs tail vss sg13_hv_nmos w=320u l=4u ng=32 ; thick oxide, so the tail sits below amp at ff_cold, and long against drain-induced offset
 xmib amp repcg tail vss sg13_hv_nmos w=320u l=4u ng=32
 xmla mir mir vdd vdd sg13_lv_pmos w=80u l=4u ng=8 ; long for gain, since amp sits up to 0.2 V off mir
