@@ -47,6 +47,7 @@ xmrb gcg cg1 rt vss sg13_hv_nmos w=40u l=2u ng=4
 xmrl ra ra vdd vdd sg13_lv_pmos w=10u l=2u ng=2
 xmrm gcg ra vdd vdd sg13_lv_pmos w=10u l=2u ng=2
 xmrt rt nb vss vss sg13_lv_nmos w=5u l=2u ng=1 ; a quarter of xmn1
+xrgt gcg pc vss rhigh w=0.5u l=366u b=0 ; 1 Mohm, holds the cascode gate at pc while the regulator tail is dead, so the operating point converges
 
 * cs cascode gate
 xmv2 v2d pb vdd vdd sg13_lv_pmos w={fv2*5u} l=0.5u ng={fv2} ; no cascode, since v2d comes within 0.1 V of vdd at ss_hot

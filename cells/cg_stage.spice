@@ -17,13 +17,11 @@ xrr4 rs4 vss vss rppd w=2u l=3.75u b=0
 
 * supply compensation
 * M1's drain follows vdd and the diode's does not, so a little of icg is drawn off the
-* diode in proportion to outp. the divider puts the gate at 0.88 outp, which holds the
-* slope near 12 uS from ss_hot to ff_cold without a larger draw at ff_cold.
+* diode in proportion to outp. about 15 uS of slope cancels the drain conductance of M1.
 xrs1 outp sense vss rhigh w=0.5u l=40u b=0 ; about 110 kohm, keeps rf off the sense
-xrs3 sense vss vss rhigh w=0.5u l=300u b=0
 xcs1 sense vss cap_cmim w=10u l=10u
 xms icg sense msrc vss sg13_lv_nmos w=2u l=0.5u
-xrs2 msrc vss vss rhigh w=0.5u l=17u b=0 ; about 47 kohm, an 8 uA draw at tt
+xrs2 msrc vss vss rhigh w=0.5u l=20u b=0 ; about 55 kohm, sets the slope and an 8 uA draw at tt
 
 * vb1 filter
 xrf icg vb1 vss rhigh w=0.5u l=20u b=0 ; about 55 kohm, with xcb a 1 MHz filter against supply ripple from the icg mirror
