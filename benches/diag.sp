@@ -33,11 +33,11 @@ let loop_v = v(xdut.loopa)
 print outp_v outn_v gate_v loop_v
 
 * load resistances from a 20 uA dc step, device current from the model, not its gds
-* R1 is six like instances and R2 fifteen
+* R1 is twelve like instances and R2 thirty
 let vsd1 = v(vdd) - v(outp)
 let vsd2 = v(vdd) - v(outn)
-let id1 = 6*abs(@n.xdut.xcore.xload.xl1.nsg13_lv_pmos[ids])
-let id2 = 15*abs(@n.xdut.xcore.xload.xl2.nsg13_lv_pmos[ids])
+let id1 = 12*abs(@n.xdut.xcore.xload.xl1.nsg13_lv_pmos[ids])
+let id2 = 30*abs(@n.xdut.xcore.xload.xl2.nsg13_lv_pmos[ids])
 set vsd1 = "$&vsd1"
 set vsd2 = "$&vsd2"
 set id1 = "$&id1"
@@ -47,8 +47,8 @@ alter istep2 dc = 20u
 op
 let load1_rdc_ohm = $vsd1/$id1
 let load2_rdc_ohm = $vsd2/$id2
-let load1_rinc_ohm = (v(vdd) - v(outp) - $vsd1)/(6*abs(@n.xdut.xcore.xload.xl1.nsg13_lv_pmos[ids]) - $id1)
-let load2_rinc_ohm = (v(vdd) - v(outn) - $vsd2)/(15*abs(@n.xdut.xcore.xload.xl2.nsg13_lv_pmos[ids]) - $id2)
+let load1_rinc_ohm = (v(vdd) - v(outp) - $vsd1)/(12*abs(@n.xdut.xcore.xload.xl1.nsg13_lv_pmos[ids]) - $id1)
+let load2_rinc_ohm = (v(vdd) - v(outn) - $vsd2)/(30*abs(@n.xdut.xcore.xload.xl2.nsg13_lv_pmos[ids]) - $id2)
 let load1_ratio = load1_rinc_ohm/load1_rdc_ohm
 let load2_ratio = load2_rinc_ohm/load2_rdc_ohm
 let load1_vsd_v = $vsd1
@@ -97,11 +97,11 @@ foreach out outp outn diff
     let rb = rb + onoise_n.xdut.xcore.xcg.xrb{$k}.nr1^2
   end
   let r1 = onoise_n.xdut.xcore.xload.xl1.nsg13_lv_pmos^2
-  foreach k 2 3 4 5 6
+  foreach k 2 3 4 5 6 7 8 9 10 11 12
     let r1 = r1 + onoise_n.xdut.xcore.xload.xl1_{$k}.nsg13_lv_pmos^2
   end
   let r2 = onoise_n.xdut.xcore.xload.xl2.nsg13_lv_pmos^2
-  foreach k 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach k 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30
     let r2 = r2 + onoise_n.xdut.xcore.xload.xl2_{$k}.nsg13_lv_pmos^2
   end
   let m1 = onoise_n.xdut.xcore.xcg.xm1.nsg13_lv_nmos^2
@@ -112,9 +112,9 @@ foreach out outp outn diff
   let share = 100*m2c/total
   echo "  M2c (two instances)  $&share %"
   let share = 100*r1/total
-  echo "  load R1 (six instances)  $&share %"
+  echo "  load R1 (twelve instances)  $&share %"
   let share = 100*r2/total
-  echo "  load R2 (fifteen instances)  $&share %"
+  echo "  load R2 (thirty instances)  $&share %"
   let share = 100*rb/total
   echo "  Rb (three units)  $&share %"
   let listed = source + m1 + m2 + m2c + r1 + r2 + rb

@@ -2,9 +2,12 @@ Design review
 =============
 
 The plan was reviewed against the specification before the first circuit was
-drawn. Each finding below was worked by hand from the kit's model files. The
-last column names the bench or run that covers it. A row marked open is also
-listed in ``signoff/pending``.
+drawn (DR1 to DR10), and the second plan after the first circuit had been
+measured (DR11 to DR15, B1 and B2). The first review was worked by hand from
+the kit's model files. The last column names the bench or run that covers each
+finding. A row marked open is also listed in ``signoff/pending``. Figures are
+from the schematic and name their run; ``signoff run`` means the whole run of
+``signoff/maglessbalun.toml`` on the cells of this tree.
 
 .. list-table::
    :header-rows: 1
@@ -21,54 +24,63 @@ listed in ``signoff/pending``.
        noise by 1.85, so the load term is 0.75 to 1.5 and NF reaches 5.1 to
        6.5 dB at ss_hot.
      - fatal
-     - The load term is budgeted as fnt k(eta) I1 (1 + 1/n) / (Vdrop Rs
-       gm1'^2), and the sizing moved towards a larger drop and a higher
-       gm1'/I1. The first circuit still misses the row, see
-       ``doc/failures.rst``. Open.
-     - ``nf`` at every corner, and the contribution table of the noise bench
+     - Confirmed. The loads are the largest term at every corner (46 percent
+       of the differential noise at tt, diag bench). Every lever of the plan
+       was spent, and four attempts are recorded in ``doc/failures.rst``. NF
+       is 6.61, 7.32, 5.94 and 6.23 dB at tt, ss_hot, ss_cold and ff_cold (``signoff run``). The same core with rppd loads of the same incremental
+       resistance (scratch run) gives 4.77 dB at tt and 5.38 dB at ss_hot.
+       Open, with the analysis in the README.
+     - ``nf`` at every corner, the diag bench's contribution tables
    * - DR2
      - The outputs follow vdd by different amounts. With the cascode gate on
        vdd and M1 at L = 0.13 um, OUTP - OUTN carries 0.08 to 0.16 of the
        ripple, 16 to 22 dB against 26 dB.
      - fatal
-     - The cascode gate is on vb1 and M1 has L = 0.2 um. A psrr run on the
-       schematic with extra probes (scratch, not committed) then showed vb1
-       itself carrying 0.13 of the ripple, which a two-section
-       filter cut to 0.02. OUTP still follows vdd by 0.94 against 0.99 at
-       OUTN. Open.
+     - The cascode gate has its own bias vb2, partly decoupled to vdd
+       (0.55 pF), so that vb2's ripple lowers OUTN's supply gain to OUTP's,
+       and the M1 gate filter holds 8 pF. The worst of 20 samples is 26.6,
+       27.2, 29.4 and 29.4 dB at tt, ss_hot, ss_cold and ff_cold
+       (``signoff run``). Closed.
      - ``psrr``, 20 mismatch samples at every corner
    * - DR3
      - The phase budget had no room for the cascode node of the CS stage
        (7 to 8 degrees at 4 GHz).
      - serious
-     - OUTP keeps the longer output time constant, and the cascode M2c is
-       two thirds of M2 to shorten the lag of its node. The phase is 181.7 to
-       187.7 deg at the four corners, from ``signoff run`` on the schematic.
+     - OUTP keeps the longer output time constant (its pole near 3.3 GHz
+       against OUTN's near 6.8 GHz at tt), which takes back the lag of the
+       cascode node. The phase is 182.0 to 187.2 deg at the four corners and
+       180.9 to 189.1 deg over 80 mismatch samples (``signoff run``). Closed.
      - ``phase`` at every corner
    * - DR4
      - The balance rule left out gmb1, the Cc divider and the output
        resistance of M1, a net error of +0.7 to +1.5 dB.
      - serious
-     - M2 was sized from tt runs at 4 GHz for equal output amplitudes, and
-       the replica loop sets only the current ratio, with both replica ratios
-       kept exact. The balance holds at tt and ss_cold but not yet at ss_hot
-       and ff_cold, where the load bias moves. Open.
+     - M2 and M2c were sized from four-corner runs for equal output amplitudes
+       at 4 GHz, with M1 at M2's length, and the replica loop sets only the
+       current ratio. The nominal imbalance is -0.30 to +0.25 dB over the
+       corners (``signoff run``). Closed; see DR11.
      - ``imbalance`` at every corner
    * - DR5
      - Triode loads turn main-to-replica current mismatch into gain imbalance,
        0.8 to 1.9 dB at one sigma near saturation.
      - serious
-     - The loads stay at VSD/Vov of about 0.5, the replicas are at k = 4, and
-       a 20-sample mismatch run of ac and noise is recorded.
-     - ``make mismatch``, and the samples of ``psrr``
+     - Replicas at full scale, built of the main devices' own units, loads held at
+       Rinc/Rdc of about 1.6 by the servo, and every array built of repeated
+       instances, because the kit's mismatch model draws one length error for
+       each instance. A scratch attribution (mismatch switched off group by
+       group with the kit's ``mm_ok``) guided it. Every sample holds: the imbalance spans -0.99 to +0.75 dB over 80 samples (``signoff run``), and the attribution at tt fell from 0.45 to 0.28 dB of sigma.
+     - ``imbalance_mismatch`` and ``phase_mismatch``, 20 samples at every
+       corner, and the samples of ``psrr``
    * - DR6
      - vb1 headroom binds at ss_hot, where the constant-gm bias raises I1 and
        vb1 approaches vdd, so the PMOS that feeds the vb1 diode leaves
        saturation.
      - serious
-     - The icg mirror is sized for a VSD of 0.15 V at ss_hot, and M1 has
-       L = 0.2 um for a lower VGS. ss_hot and ff_cold are the highest and
-       lowest current corners.
+     - Rb is 173 ohm, M1 is 0.13 um long, and the icg output's cascode is
+       regulated. vb1 is 0.85 V at ss_hot, and the gain there is 14.8 dB
+       (``signoff run``). The crossing of ss with bcs passives at 125 C keeps
+       its gain and match but misses the phase by 0.2 deg, see
+       ``doc/crossings.rst``. Open for that crossing.
      - ``function``, ``nf`` and ``s11`` at ss_hot, and the crossing runs
    * - DR7
      - The start-up bench can pass with a broken start-up circuit, when PMOS
@@ -85,8 +97,10 @@ listed in ``signoff/pending``.
        Rinc/Rdc of 1.75, and a 0.3 V drop needs more overdrive than ss_cold
        allows).
      - minor
-     - One operating point, VSD/Vov of about 0.5 and Rinc/Rdc of about 1.5.
-     - the ac bench prints each load's Rdc and Rinc at every corner
+     - One operating point, held by the servo. The diag bench reads Rinc/Rdc
+       of 1.67, 1.80, 1.76 and 1.56 for R1 at tt, ss_hot, ss_cold and ff_cold. At ss_hot the gate line reaches vss, so the ratio
+       there is set by the overdrive, not the servo.
+     - the diag bench, Rinc and Rdc from a 20 uA DC step at every corner
    * - DR9
      - The residual CG noise at the differential output is (2 Rs / (Rs +
        Rb))^2 of its share at OUTP alone, not (Rs/Rb)^2.
@@ -117,6 +131,68 @@ listed in ``signoff/pending``.
        drop at Rinc/Rdc = 1.5 is 0.27 V at tt and 0.21 V at ss_hot. In the
        whole circuit (``signoff run``, schematic) the loads sit at Rinc/Rdc
        of 2.0 at ss_hot. An imbalance
-       row with 20 mismatch samples at ss_hot is added to the project's
-       configuration and is missed (-3.2 dB worst).
-     - ``imbalance_mismatch_ss_hot``, open
+       row with 20 mismatch samples at ss_hot was added to the project's
+       configuration, and was missed (-3.2 dB worst). It is replaced by the
+       rows of DR14.
+     - ``imbalance_mismatch`` at every corner
+   * - DR11
+     - Balance needs gm2/I2 = gm1'/I1 less what M1's output resistance takes
+       from OUTP, because both loads share one gate line and one drop. M2 at
+       L = 0.13 um tops out near 11 /V, and the first circuit balanced only
+       through M1's output resistance.
+     - fatal
+     - M1 now has the same length as M2 (0.13 um), so both devices move alike
+       over temperature and process, and the balance is set by M2's width and
+       by M2c's width, which also sets OUTN's pole. The nominal imbalance is -0.30, -0.40, -0.28 and +0.25 dB and the phase 183.4, 187.2, 186.1 and 182.0 deg at tt, ss_hot, ss_cold and ff_cold (``signoff run``). Closed.
+     - ``imbalance`` and ``phase`` at every corner, nominal and 20 samples
+   * - DR12
+     - The five-transistor OTAs cannot reach their output levels: the servo
+       must drive the gate line to 0.05 to 0.3 V, below its tail, and the
+       replica OTA at ff_cold must bring loopa about 0.6 V below repcg.
+     - fatal
+     - The servo is a two-stage amplifier whose NMOS sink reaches vss. The
+       replica OTA has a thick-oxide pair and takes loopa from a compensated
+       rhigh divider. The tails keep 131 mV or more of VDS - Vdsat at every corner (diag bench), the replica OTA's tail +17 mV at ss_hot and 0.972 V (scratch run), and the loops keep 66.3 deg or more (``signoff run``). Closed.
+     - ``loop_pm`` (both loops), the diag bench's tail margins
+   * - DR13
+     - The CG stack does not fit at ss_hot and at 0.92 vdd, where the
+       startup_time row asks the currents to be settled.
+     - serious
+     - No cascode on M1; Rb lowered to 173 ohm and M1 shortened, so vb1 is
+       0.85 V at ss_hot against 0.98 V before. startup_time is 4.5, 33.1, 13.0 and 11.0 us, with a line sensitivity of 0.40 at ss_hot, where the servo's gate line is at vss and M1's drain conductance moves I1; a lower vb1 would cost 0.3 dB of NF. Open at ss_hot.
+     - ``startup_time`` and the startup bench's line sensitivity, and the
+       crossing runs
+   * - DR14
+     - Replica and load mismatch break the imbalance rows (sigma 0.95 dB at
+       tt in the first circuit, about 0.45 dB needed).
+     - serious
+     - As DR5. imbalance_mismatch spans -0.99 to +0.75 dB and phase_mismatch 180.9 to 189.1 deg over 80 samples (``signoff run``). Closed, with 0.01 dB and 0.9 deg to spare.
+     - ``imbalance_mismatch`` and ``phase_mismatch``, 20 samples at every
+       corner
+   * - DR15
+     - The servo loop cannot be probed on the drawn core, and wire loads
+       break LVS.
+     - serious
+     - The servo breaks at srva-srvb like loopa-loopb, and the loop bench
+       prints each loop's margin with the other closed. The replica loop keeps 85.7 to 88.3 deg and the servo 66.3 to 92.7 deg at the four corners (``signoff run``). The
+       wire loads move to a schematic-only include when the core is drawn.
+       Open for the extracted core.
+     - ``loop_pm`` at every corner; the drawn core's LVS, not yet run
+   * - B1
+     - The noise bench's source resistor was at 317 K, because ngspice 45
+       reads an instance temperature about 27 K high for noise, so every NF
+       read 0.07 to 0.14 dB high.
+     - serious
+     - The port resistor is noiseless and the bench prints F from inoise at
+       290 K.
+     - ``tests/test_noise_bench.py``: the bench's computation on a matched
+       pad of 3 and 6 dB at -40 and 125 C, within 0.01 dB
+   * - B2
+     - Row benches probed devices by instance name, which an extracted
+       netlist renumbers, so those rows would be void on the drawn core.
+     - serious
+     - Row benches probe ports and labelled nets only. Operating points,
+       Rinc and Rdc and the contribution tables are in the diag bench, which
+       no row uses.
+     - the rows of ``signoff/maglessbalun.toml``; on the extracted core once
+       it is drawn

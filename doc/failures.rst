@@ -169,6 +169,13 @@ CG and CS block's own runs) and once as a scratch run on the joined circuit
    Balance would need M1 at a gm/I of about 4 /V, which gives back the noise
    it saves. Set aside, and the contribution table was not taken.
 
+The band and balance work below (a shorter M1 with fewer fingers over a lower
+Rb, Cc of 4 pF, wider M2c, repeated load units) moved NF to 6.61, 7.32, 5.94
+and 6.23 dB at tt, ss_hot, ss_cold and ff_cold (``signoff run``), with the
+loads at 46 percent of the differential noise at tt. The same core with rppd
+loads of the same incremental resistance (scratch run, before the last
+balance step) gave 4.77, 5.38, 4.35 and 4.40 dB.
+
 vb1 reference below the rppd minimum width
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -282,6 +289,115 @@ Load servo
   100 MHz, so the load current moved with the ripple (scratch run of the
   joined circuit at tt). A 2.4 pF line capacitor brings it to 0.94. The
   servo's phase margin fell from 72 to about 60 deg with it.
+
+Gain at the top of the band
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the joined circuit the gain missed at every corner at 4.8 GHz: 12.24,
+11.63, 11.79 and 12.16 dB at tt, ss_hot, ss_cold and ff_cold (``signoff
+run``), with 13.08 dB at 4 GHz at tt. OUTP had its pole near 3 GHz, because
+M1 (180 um / 0.2 um, 36 fingers) alone put about 162 fF on it, and outp/rfin
+fell 2.4 dB from 3.1 to 4.8 GHz against 1.3 dB for outn/rfin. At ss_hot vb1
+stood at 0.978 V and the icg mirror out of saturation, so I1 and the gain fell
+there too. The fix, from block runs on the four corners:
+
+- Rb from 300 to 200 ohm with M1 unchanged lifted the gain at ss_hot from
+  11.67 to 13.08 dB, because the icg mirror came back into saturation, but NF
+  at tt rose from 6.75 to 7.01 dB.
+- A narrower M1 at L = 0.2 um with Rb of 200 ohm reached 13.0 to 13.2 dB, but
+  NF at tt was 6.96 dB and the imbalance spread over 1.45 dB between the
+  corners, because M1 and M2 then sat at different gm/I.
+- Fewer M1 fingers at the same width (36 to 12) gave 0.4 dB of gain and
+  0.13 dB less NF, because the kit's RF model puts less drain capacitance on
+  fewer, wider fingers. Six fingers gave nothing more, and three moved the
+  balance by -1 dB.
+- A longer M1 (0.25 and 0.3 um) made every row worse. A shorter one (0.13 um)
+  cut the corner spread of the imbalance from 1.45 to about 0.6 dB, because
+  M1 and M2 then share one length, and was kept.
+- Cc from 2 to 4 pF lowered NF by 0.1 dB and raised the gain by 0.2 dB.
+- Rb of rhigh, or a reference string partly of rhigh, to flatten I1 over
+  temperature, cost 0.1 dB of NF at ss_hot or pushed the loads toward
+  saturation at ss_cold. Loads of 10 and 24 units gave 2 dB more gain and
+  0.35 dB less NF, but Rinc/Rdc rose to 2.1 to 2.4 and psrr fell to 16 dB.
+  An M1 split into instances worsened S11 by 1 to 2 dB. All set aside.
+
+M1 is now 144 um / 0.13 um with 12 fingers over Rb of 173 ohm (three units),
+and vb1 is 0.85 V at ss_hot. The gain was 14.32, 14.95, 13.70 and 13.68 dB and
+NF 6.67, 7.35, 6.06 and 6.21 dB (``signoff run`` of the CG and CS block's
+branch, with the former OTA).
+
+Balance over corners and under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the accurate replica OTA, the nominal imbalance was -0.17, -0.59, -0.61
+and +0.65 dB and 14 of 80 mismatch samples fell outside 1 dB (``signoff
+run``). The balance at 4 GHz comes from the two output poles: at tt OUTP is
+2.0 dB above OUTN at 100 MHz and falls 3.4 dB by 4 GHz (pole near 3.3 GHz)
+where OUTN falls 1.2 dB (pole near 6.8 GHz). OUTP's fall spreads from 2.8 dB
+at ff_cold to 4.7 dB at ss_cold as R1 follows the corner, and M1's drain
+conductance spreads from 0.64 to 1.41 mS. Every lever that narrows the spread
+moves a pole, and with equal poles the cascode node's lag of 15 to 20 deg
+alone would take the phase to about 195 deg.
+
+- A longer M1 (0.16 um) cut its drain conductance only from 0.91 to 0.84 mS
+  and widened the spread. Narrower M1 of 120, 96 and 72 um cut the spread to
+  1.07, 0.89 and 0.70 dB but raised NF by up to 0.22 dB, and at 72 um the
+  phase reached 189.3 deg. A cap of 53 to 95 fF from OUTN to vss cut the
+  spread to 0.5 dB but doubled the phase spread under mismatch (sigma
+  1.7 deg, 191.6 deg at ss_hot). All set aside.
+- A per-group attribution (scratch runs, 20 seeds, mismatch switched off in
+  every group but one with the kit's ``mm_ok``) showed that the kit draws one
+  length error of 2 nm (1 sigma) for each instance whatever its width, 1.5
+  percent at 0.13 um. Loads and replicas built as single instances gave 0.43
+  and 0.48 dB of sigma. They are now built of repeated single-unit instances,
+  as they will be drawn.
+- The kept state: M2c of two 110 um instances brings OUTN's pole toward
+  OUTP's, M1 is 138 um, M2 eight instances of 19 um, the replicas are full
+  scale (a larger share of the replica current error averages out), and the
+  replica loads stand at 16 to 6 units against the main loads' 2.5 to 1,
+  which runs the CS stage about 7 percent above the load ratio and trims the
+  balance. The attribution at tt fell from 0.454 to 0.281 dB for all groups
+  together; the largest left are the CS replica (0.18), M2 (0.16), the first
+  replica load and the servo's sense units (0.14 each). The supply power at
+  tt rose from 9.4 to 12.6 mW.
+
+Idle current over the last tenth of vdd at ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+startup_time at ss_hot was 47.7 us with a line sensitivity of 0.62 against
+the row's 20 us (``signoff run``). Scratch operating points at 1.08 and
+0.972 V showed icg falling 3.9 percent, because the icg output cascode had
+0.138 V at 0.972 V and PSP's vdsat stays near 140 mV at 125 C, and I1 falling
+5.7 percent.
+
+1. A regulated icg cascode: a small amplifier (thick-oxide pair) drives the
+   cascode gate so that the mirror device keeps the VSD of the core's own
+   device, and a 1 Mohm tie to pc keeps the operating point from a dead
+   state. The icg line sensitivity fell from 0.39 to 0.07 at ss_hot and the
+   supply current's from 0.63 to 0.39. Kept.
+2. A stronger supply-compensation branch reaches the slope only by drawing
+   more DC current, which moved I1 by -5.8, -2.5, -4.8 and -9.2 percent over
+   the corners and cost 0.17 dB of NF and 0.7 dB of gain at ff_cold. A divider
+   on its gate held I1 but cut psrr at ss_hot to 25.5 dB. A thick-oxide sense
+   device cuts off at ss_hot. Current injected into the bias core had the
+   wrong corner trend. A booster PMOS beside the icg mirror collapsed the
+   operating point at ff_cold. All set aside.
+3. Rb of 130 ohm (four units, scratch run) lowered vb1 to 0.76 V at ss_hot
+   and I1's sensitivity to 0.36, but raised NF by 0.3 dB at tt and at ss_hot.
+   Set aside, because NF comes first.
+4. The servo's current sinks leave saturation at ss_hot and 0.972 V. Sinks
+   of twice the width (scratch run) moved startup_time only from 33.1 to
+   32.6 us. Set aside.
+
+The replica OTA's tail now runs at a sixteenth of iota, which keeps it in
+saturation at ss_hot down to 0.972 V (+17 mV) and slows the replica loop to a
+crossover of 0.3 to 0.5 MHz with 86 to 88 deg of margin. startup_time at
+ss_hot is 33.1 us with a line sensitivity of 0.40 (``signoff run``). At
+ss_hot the servo's gate line sits at vss, so OUTP falls 1.8 times as fast as
+vdd and M1, at 0.13 um, loses 2.9 percent of its current through its drain
+conductance; cancelling that would take about 31 uS of slope in the
+compensation branch against the 11 uS that it has without moving I1 at the
+other corners. The row stays open.
 
 Slow settling of the CS gate at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
