@@ -25,7 +25,7 @@ signoff:
 
 diag:
 	@for corner in tt ss_hot ss_cold ff_cold; do \
-	  signoff sim $(CONFIG) diag --corner $$corner --schematic --samples 0 || exit 1; \
+	  signoff sim $(CONFIG) diag bias load --corner $$corner --schematic --samples 0 || exit 1; \
 	done
 
 plots:

@@ -2,19 +2,12 @@ lna_core with the schematic bias
 .include cells/mixer_load.spice
 .include cells/lna_core.spice
 .include cells/bias_gm.spice
+.include benches/harness.inc
 
 * both loops closed in the bench, as maglessbalun closes them
 xcore vdd 0 rfin outp outn icg ild iota iserv vb2 loopa loopa srva srva lna_core
 xbias vdd 0 icg ild iota iserv vb2 bias_gm
-vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
-
 vsrc src 0 dc 0 ac 1
-rsrc src port 50 noisy=0
-cblock port rfin 100p
-
-vmix vmix 0 {vdd}
-xmixp outp vmix 0 mixer_load
-xmixn outn vmix 0 mixer_load
 
 .control
 op

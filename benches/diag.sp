@@ -2,6 +2,7 @@ maglessbalun diagnostics: operating points, load resistances, noise contribution
 .include cells/mixer_load.spice
 .include cells/maglessbalun.spice
 .include benches/harness.inc
+xdut vdd 0 rfin outp outn maglessbalun
 vsrc src 0 dc 0 ac 1
 
 * test current across the cg device (drain outp, source rfin), and a dc step into each output

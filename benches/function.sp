@@ -2,6 +2,7 @@ maglessbalun whole LNA from a supply ramp with a 4 GHz tone
 .include cells/mixer_load.spice
 .include cells/maglessbalun.spice
 .include benches/harness.inc
+xdut vdd 0 rfin outp outn maglessbalun
 
 * tone of -40 dBm available, switched on at 20 us once the bias has settled,
 * then 20 cycles to settle and 40 cycles measured

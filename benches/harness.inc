@@ -1,5 +1,4 @@
-* harness
-xdut vdd 0 rfin outp outn maglessbalun
+* harness, around a dut on vdd, rfin, outp and outn
 * supply: a ramp from 0 V, or held at vdd from the start
 .param ramp=1u held=0
 vdd vdd 0 dc {vdd} pwl(0 {held*vdd} {ramp} {vdd})

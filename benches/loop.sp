@@ -2,18 +2,10 @@ replica loop and load servo gains with Tian's probe
 .include cells/mixer_load.spice
 .include cells/lna_core.spice
 .include cells/bias_gm.spice
-
-vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
-vmix vmix 0 {vdd}
-
-vport port 0 0
-rport port blk 50 noisy=0
-cblk blk rfin 100p
-
+.include benches/harness.inc
 xcore vdd 0 rfin outp outn icg ild iota iserv vb2 loopa loopb srva srvb lna_core
 xbias vdd 0 icg ild iota iserv vb2 bias_gm
-xmixp outp vmix 0 mixer_load
-xmixn outn vmix 0 mixer_load
+vsrc src 0 dc 0
 
 * tian probes: a voltage in series from the output side (a) to the input side (b),
 * and a current into the output side; each loop is probed with the other closed
@@ -23,32 +15,11 @@ vprobe_srv srvb srva dc 0 ac 0
 iprobe_srv 0 srva dc 0 ac 0
 
 .control
-save outp outn loopa loopb srva srvb i(vprobe_loop) i(vprobe_srv)
+set live_nets = ( outp outn loopa srva )
+.endc
+.include benches/live_op.inc
 
-* operating point against the end of a supply ramp
-op
-let outp_op = v(outp)
-let outn_op = v(outn)
-let loopa_op = v(loopa)
-let srva_op = v(srva)
-set outp_op = "$&outp_op"
-set outn_op = "$&outn_op"
-set loopa_op = "$&loopa_op"
-set srva_op = "$&srva_op"
-print outp_op outn_op loopa_op srva_op
-tran 20n 40u 0 50n
-let n = length(time) - 1
-let worst = max(abs(v(outp)[n] - $outp_op), abs(v(outn)[n] - $outn_op))
-let worst = max(worst, abs(v(loopa)[n] - $loopa_op))
-let worst = max(worst, abs(v(srva)[n] - $srva_op))
-let live_op_error_mv = 1000*worst
-echo "live_op_error_mv $&live_op_error_mv"
-if live_op_error_mv > 2
-  echo "error: operating point is not the one the supply ramp reaches"
-  quit 1
-end
-destroy all
-
+.control
 set worst_pm = 1000
 set found = 0
 foreach name loop srv

@@ -2,6 +2,7 @@ maglessbalun noise
 .include cells/mixer_load.spice
 .include cells/maglessbalun.spice
 .include benches/harness.inc
+xdut vdd 0 rfin outp outn maglessbalun
 vsrc src 0 dc 0 ac 1
 .include benches/live_op.inc
 

@@ -2,6 +2,7 @@ maglessbalun start-up bench
 .include cells/mixer_load.spice
 .include cells/maglessbalun.spice
 .include benches/harness.inc
+xdut vdd 0 rfin outp outn maglessbalun
 vsrc src 0 dc 0
 
 * live bias point, which only the reference can reach from a held supply
