@@ -51,7 +51,7 @@ xrgt gcg pc vss rhigh w=0.5u l=366u b=0 ; 1 Mohm, holds the cascode gate at pc w
 
 * cs cascode gate
 xmv2 v2d pb vdd vdd sg13_lv_pmos w={fv2*5u} l=0.5u ng={fv2} ; no cascode, since v2d comes within 0.1 V of vdd at ss_hot
-xv2a v2d v2d v2m vss sg13_lv_nmos w={iv2/jv2} l=0.13u ; M2c's density (jv2 in A/m), so its vgs follows M2c's
+xv2a v2d v2d v2m vss sg13_lv_nmos w={iv2/jv2} l=0.13u ; jv2 in A/m, about 1.6 times the density of M2c at tt, so its vgs follows M2c's with room for the vds of M2
 xv2r v2m vss vss rppd w=0.5u l=20u ; sets the vds of M2
 xrv2 v2d vb2 vss rhigh w=0.5u l=20u
 xcv2 vb2 vss cap_cmim w=26u l=26u

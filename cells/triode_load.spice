@@ -108,7 +108,7 @@ xub1 senseb srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xub2 senseb srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xub3 senseb srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xub4 senseb srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xid ild ild vss vss sg13_lv_nmos w=12u l=2u ng=3 ; ild is I1/20, three units
+xid ild ild vss vss sg13_lv_nmos w=12u l=2u ng=3 ; three units; ild is set near I1/20 (I1/22 at tt)
 xia sinka ild vss vss sg13_lv_nmos w=48u l=2u ng=12 ; four times ild
 xib sinkb ild vss vss sg13_lv_nmos w=112u l=2u ng=28 ; four times 7/3 ild
 

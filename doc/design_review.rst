@@ -159,7 +159,7 @@ from the schematic and name their run; ``signoff run`` means the whole run of
        startup_time row asks the currents to be settled.
      - serious
      - No cascode on M1; Rb lowered to 173 ohm and M1 shortened, so vb1 is
-       0.85 V at ss_hot against 0.98 V before. startup_time is 4.5, 33.1, 13.0 and 11.0 us, with a line sensitivity of 0.40 at ss_hot, where the servo's gate line is at vss and M1's drain conductance moves I1; a lower vb1 would cost 0.3 dB of NF. Open at ss_hot.
+       0.85 V at ss_hot against 0.98 V before. startup_time is 4.5, 33.1, 13.0 and 11.0 us, with a line sensitivity of 0.40 at ss_hot (``signoff run``), where the servo's gate line is at vss and M1's drain conductance moves I1; a lower vb1 would cost 0.3 dB of NF. Open at ss_hot.
      - ``startup_time`` and the startup bench's line sensitivity, and the
        crossing runs
    * - DR14

@@ -125,8 +125,8 @@ output noise power at each output. The 50-ohm source is taken at 290 K.
 | cascode M2c | 0.0 % | 2.2 % | 1.4 % |
 | spot noise figure | 9.40 dB | 9.23 dB | 6.43 dB |
 
-The cancelling is shown directly by a test current across M1 (drain to
-source) at 4 GHz. Its transfer to OUTP alone is 40.3 dBohm and to OUTP - OUTN
+The cancelling is shown directly by the diag bench (same runs, schematic)
+with a test current across M1 (drain to source) at 4 GHz. Its transfer to OUTP alone is 40.3 dBohm and to OUTP - OUTN
 36.4 dBohm, while the signal gain from rfin rises by 6.2 dB from OUTP to
 OUTP - OUTN, so M1's noise is suppressed by 10.1 dB relative to the signal (9.2
 to 10.1 dB over the four corners). This is inside the 8 to 11 dB that the
@@ -134,8 +134,8 @@ residual (2 Rs / (Rs + Rb))^2 leads one to expect.
 
 In the plan's terms, F - 1 is (T / 290 K) times the sum of Rs/Rb, the CS
 terms, the load term fnt k(eta) gd0 (1 + 1/n) / (gm1'^2 Rs) and the residual
-CG term. Measured at tt and 4 GHz, in units of the source's own noise, the
-terms are: loads 2.04 (R1 1.22, R2 0.83), M2 0.73, Rb 0.30, M1 0.26 and M2c
+CG term. Measured at tt and 4 GHz by the diag bench (schematic), in units of the
+source's own noise, the terms are: loads 2.04 (R1 1.22, R2 0.83), M2 0.73, Rb 0.30, M1 0.26 and M2c
 0.06, for F - 1 = 3.39. The Rb term is the expected Rs/Rb = 0.29. With
 Rinc/Rdc = 1.67 (eta about 0.57, gd0 about 8.2 mS), fnt = 1.85 and gm1' about
 14 mS, the load expression gives 1.7, near the measured 2.04. At ss_hot every
@@ -147,7 +147,8 @@ The load term is at its floor. gm1' is fixed by the match (gm1' + 1/Rb =
 Rinc but raises k(eta)/(1 - eta), while the imbalance rows under mismatch
 limit it. The triode device's noise is fnt k(eta) gd0 Rinc, about 3.5 times
 that of a resistor of the same incremental resistance. Measured once for
-comparison (scratch runs on the circuit before its last balance step), the
+comparison (scratch runs of the x deck on the schematic, on the circuit
+before its last balance step), the
 same core with rppd loads of the same DC drop gives 5.33 dB at tt and 5.86 dB
 at ss_hot with 12.2 dB of gain, and with rppd loads of the same incremental
 resistance (a larger drop, which fits at every corner with M1 keeping 112 mV
