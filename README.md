@@ -179,7 +179,7 @@ tt, and the core bench), and one passes the tests:
     make setup test
 
 `make signoff` runs the whole sign-off of every corner and mismatch set, `make
-diag` the diagnostic bench at the four corners, and `make plots` draws the band
+diag` the diag, bias and load benches at the four corners, and `make plots` draws the band
 plot. `.ci/run` installs what it uses, runs the tests and `signoff run` on each
 configuration in `signoff/`, and prints `signoff/pending`.
 
@@ -201,26 +201,32 @@ an empty HOME, took 6 min 25 s on 8 cores.
 | function | .tran from a vdd ramp, then a 4 GHz tone | gain_db, power_mw |
 | core | .ac of lna_core with the schematic bias (`signoff/lna_core.toml`) | gain_db |
 | diag | op, a 20 uA DC step into each output, .ac and .noise at 4 GHz | device margins, Rinc and Rdc of each load, the cancelling transfer, contribution tables (no row) |
-| bias | .tran of bias_gm alone with stand-in loads | the bias currents, their headroom and line sensitivity |
-| load | triode_load with stand-in stages | the held ratio, starts from either rail and from a slow ramp |
+| bias | .tran of bias_gm alone with stand-in loads | the bias currents, their headroom and line sensitivity (no row) |
+| load | triode_load with stand-in stages | the held ratio, starts from either rail and from a slow ramp (no row) |
 | sweep | .ac and .noise from 1 to 10 GHz | the curves of `make plots` |
 
-Every row bench but the loop bench, which wires lna_core itself to break both
-loops, includes `benches/harness.inc`: the DUT, a 50-ohm port through
-a 100 pF DC block, a `mixer_load` on each output on its own supply, and vdd
-from `{vdd}`. The port resistor is noiseless and the noise bench prints
-F = 1 + inoise^2 / (4 k 290 K 50 ohm), because ngspice 45 reads an instance
-temperature about 27 K high for noise. `tests/test_noise_bench.py` runs the
-bench's own NF computation on a matched resistive pad of 3 and 6 dB at -40 and
-125 C, and finds F = 1 + (L - 1) T / 290 K within 0.01 dB. Each small-signal
-bench checks that its operating point is the one that the end of a 40 us
-supply ramp reaches (outp, outn and loopa within 2 mV), and prints an error
-and no figure otherwise. At ff_cold the start-up bench's forced-live
-reference converges only through ngspice's transient fallback, which signoff
-notes; the bench then checks it against a 10 us transient at constant vdd
-(within 2 percent) and checks that the bias core is live. Row benches probe ports and labelled nets only,
-because an extracted netlist renumbers devices; operating points, Rinc and
-Rdc and the contribution tables live in the diag bench.
+Every bench of the whole LNA includes `benches/harness.inc` around its own DUT
+line (maglessbalun, or lna_core with bias_gm in the loop and core benches):
+a supply ramp to `{vdd}`, a 50-ohm port through a 100 pF DC block, and a
+`mixer_load` on each output on its own supply. The port resistor is noiseless
+and the noise bench prints F = 1 + inoise^2 / (4 k 290 K 50 ohm), because
+ngspice 45 reads an instance temperature about 27 K high for noise.
+`tests/test_noise_bench.py` runs the bench's own NF computation on a matched
+resistive pad of 3 and 6 dB at -40 and 125 C, and finds F = 1 + (L - 1) T /
+290 K within 0.01 dB.
+
+The ac, noise, psrr, loop and sweep benches include `benches/live_op.inc`,
+which checks that the operating point is the one that the end of a 40 us
+supply ramp reaches (outp, outn and loopa within 2 mV, and srva as well in the
+loop bench), and prints an error and no figure otherwise; a net that is not
+there fails it too (`tests/test_live_op.py`). At ff_cold the start-up bench's
+forced-live reference converges only through ngspice's transient fallback,
+which signoff notes; the bench then checks it against a 10 us transient at
+constant vdd (within 2 percent) and checks that the bias core is live.
+
+Row benches probe ports and labelled nets only, because an extracted netlist
+renumbers devices. The diag, bias and load benches probe devices by instance
+name, so no row reads them and `make diag` runs them with `--schematic`.
 
 The project's own rows `imbalance_mismatch` and `phase_mismatch` in
 `signoff/maglessbalun.toml` judge the imbalance and phase of 20 fixed-seed
