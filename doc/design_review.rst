@@ -38,8 +38,8 @@ from the schematic and name their run; ``signoff run`` means the whole run of
      - fatal
      - The cascode gate has its own bias vb2, partly decoupled to vdd
        (0.55 pF), so that vb2's ripple lowers OUTN's supply gain to OUTP's,
-       and the M1 gate filter holds 8 pF. The worst of 20 samples is 26.6,
-       27.2, 29.4 and 29.4 dB at tt, ss_hot, ss_cold and ff_cold
+       and the M1 gate filter holds 8 pF. The worst of 20 samples is 27.1,
+       27.6, 29.5 and 29.3 dB at tt, ss_hot, ss_cold and ff_cold
        (``signoff run``). Closed.
      - ``psrr``, 20 mismatch samples at every corner
    * - DR3
@@ -68,7 +68,7 @@ from the schematic and name their run; ``signoff run`` means the whole run of
        Rinc/Rdc of about 1.6 by the servo, and every array built of repeated
        instances, because the kit's mismatch model draws one length error for
        each instance. A scratch attribution (mismatch switched off group by
-       group with the kit's ``mm_ok``) guided it. Every sample holds: the imbalance spans -0.99 to +0.75 dB over 80 samples (``signoff run``), and the attribution at tt fell from 0.45 to 0.28 dB of sigma.
+       group with the kit's ``mm_ok``) guided it. The imbalance spans -0.98 to +1.04 dB over 80 samples, with one sample outside (ff_cold sample 10, ``signoff run``), and the attribution at tt fell from 0.45 to 0.28 dB of sigma. Open.
      - ``imbalance_mismatch`` and ``phase_mismatch``, 20 samples at every
        corner, and the samples of ``psrr``
    * - DR6
@@ -166,7 +166,7 @@ from the schematic and name their run; ``signoff run`` means the whole run of
      - Replica and load mismatch break the imbalance rows (sigma 0.95 dB at
        tt in the first circuit, about 0.45 dB needed).
      - serious
-     - As DR5. imbalance_mismatch spans -0.99 to +0.75 dB and phase_mismatch 180.9 to 189.1 deg over 80 samples (``signoff run``). Closed, with 0.01 dB and 0.9 deg to spare.
+     - As DR5. imbalance_mismatch spans -0.98 to +1.04 dB, one sample of 80 outside, and phase_mismatch 180.9 to 189.1 deg (``signoff run``). Open at ff_cold.
      - ``imbalance_mismatch`` and ``phase_mismatch``, 20 samples at every
        corner
    * - DR15

@@ -361,6 +361,21 @@ alone would take the phase to about 195 deg.
   replica load and the servo's sense units (0.14 each). The supply power at
   tt rose from 9.4 to 12.6 mW.
 
+One sample over after the harness was shared
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When the loop and core benches were moved onto the shared harness, the DUT
+line left the harness for each bench, so the mixer loads' instances now come
+before the DUT's. The kit's mismatch draws follow the instance order, so the
+fixed-seed samples were drawn afresh. In the new set ff_cold sample 10 reads
++1.04 dB, one of 80 outside 1 dB, where the old set had spanned -0.99 to
++0.75 dB (both ``signoff run``). The new set stands, because a failing case
+stays in. The balance spreads by 0.65 dB over the nominal corners
+(-0.40 dB at ss_hot to +0.25 dB at ff_cold) and by about 0.3 dB of sigma, so
+the worst of 20 sits at the limit; a trim of M2 or of the replica ratio moves
+every corner alike and only trades ff_cold against ss_cold (-0.98 dB). The
+row is listed in ``signoff/pending``.
+
 Idle current over the last tenth of vdd at ss_hot
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

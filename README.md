@@ -61,14 +61,14 @@ wcs) and ff_cold (1.32 V, -40 C, bcs). A row with samples gives the worst of
 | s11 (dB) | at most -9 | -12.30 | -11.76 | -11.58 | -12.62 | met |
 | imbalance (dB) | -1 to 1 | -0.30 | -0.40 | -0.28 | +0.25 | met |
 | phase (deg) | 170 to 190 | 183.4 | 187.2 | 186.1 | 182.0 | met |
-| psrr, 20 samples (dB) | at least 26 | 26.59 | 27.22 | 29.40 | 29.43 | met |
+| psrr, 20 samples (dB) | at least 26 | 27.10 | 27.58 | 29.47 | 29.27 | met |
 | loop_pm, the worse loop (deg) | at least 50 | 71.1 | 86.3 | 70.5 | 66.3 | met |
 | power (mW) | at most 20 | 12.59 | | | | met |
 | function gain at 4 GHz (dB) | at least 13 | 15.14 | 15.74 | 14.83 | 14.03 | met |
 | startup_time (us) | at most 20 | 4.5 | 33.1 | 13.0 | 11.0 | open at ss_hot |
 | startup_level | 0.95 to 1.05 | 1.000 | 1.000 | 1.001 | 1.000 | met |
-| imbalance, 20 samples (dB) | -1 to 1 | -0.87 to +0.17 | -0.77 to -0.09 | -0.99 to +0.30 | -0.50 to +0.75 | met |
-| phase, 20 samples (deg) | 170 to 190 | 182.5 to 185.7 | 186.0 to 189.1 | 184.7 to 189.1 | 180.9 to 184.3 | met |
+| imbalance, 20 samples (dB) | -1 to 1 | -0.87 to +0.41 | -0.82 to +0.06 | -0.98 to +0.47 | -0.47 to +1.04 | open at ff_cold (1 of 80 outside) |
+| phase, 20 samples (deg) | 170 to 190 | 182.3 to 185.5 | 185.4 to 189.0 | 184.2 to 189.1 | 180.9 to 184.1 | met |
 | model_gain (dB) | -1 to 1 | | | | | not built |
 | core_gain, `signoff/lna_core.toml` (dB) | at least 13 | 15.16 | 15.77 | 14.83 | 14.04 | met on the schematic, no layout |
 
@@ -78,6 +78,12 @@ margins are 86.1 and 71.1 deg at tt, 86.3 and 92.7 deg at ss_hot, 88.3 and
 to 0.5 MHz and 1.9 to 6.7 MHz (loop bench, same run). The stretch rows are
 missed: nf_typ is 6.61 dB against 3 dB, and iip3 waits for the model. Every
 open row, with its reason, is listed in `signoff/pending`.
+
+The imbalance under mismatch misses in one sample of 80: ff_cold sample 10
+reads +1.04 dB. The balance spreads by 0.65 dB over the nominal corners and
+by about 0.3 dB of sigma over the samples, so the worst of 20 sits within a
+few hundredths of a dB of the limit at ss_cold and ff_cold, and which draw
+crosses it depends on the sample set. The attempts are in `doc/failures.rst`.
 
 startup_time misses at ss_hot only. There the servo's gate line sits at vss,
 so OUTP falls faster than vdd over the last tenth of the ramp, and M1's drain
