@@ -193,7 +193,7 @@ A whole `signoff run signoff/maglessbalun.toml -j 8` took 5 min 42 s of wall
 time on 8 cores (4 corners, 160 mismatch runs and the fault rerun), on the
 schematic. The start-up bench takes about 40 s a corner, because the slow
 ramp's step is held at 50 ns. The whole of `.ci/run` on a clean clone, with
-an empty HOME, took 6 min 25 s on 8 cores.
+an empty HOME, took 6 min 10 s on 8 cores.
 
 ## Verification
 
