@@ -1,6 +1,6 @@
 lna_core with the schematic bias
 .include cells/mixer_load.spice
-.include cells/lna_core.spice
+.include cells/lna_core_wired.spice
 .include cells/bias_gm.spice
 .include benches/harness.inc
 

@@ -1,6 +1,6 @@
 replica loop and load servo gains with Tian's probe
 .include cells/mixer_load.spice
-.include cells/lna_core.spice
+.include cells/lna_core_wired.spice
 .include cells/bias_gm.spice
 .include benches/harness.inc
 xcore vdd 0 rfin outp outn icg ild iota iserv vb2 loopa loopb srva srvb lna_core

@@ -29,6 +29,5 @@ xcb vb1 vss cap_cmim w=36u l=36u ; holds vb1 against the drain-gate coupling of 
 
 * M1 gate
 xrg vb1 vg1 vss rhigh w=0.5u l=20u b=0 ; second section, so the M1 gate sees only its own drain-gate coupling
-xwg1 vg1 vss cparasitic c=10f
 xcg vg1 vss cap_cmim w=74u l=74u ; 8 pF, rf ground for the M1 gate, and it halves the ripple that the drain-gate capacitance couples in
 .ends

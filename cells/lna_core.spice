@@ -12,11 +12,4 @@ xrep vdd vss vb1 vb2 repcg repcs iota loopa loopb replica_loop
 
 * cascode gate
 xcvb vdd vb2 cap_cmim w=19u l=19u ; 0.55 pF to vdd, so vb2 carries about a quarter of the supply ripple and OUTN's supply gain falls to OUTP's
-
-* estimated wire loads
-xwin rfin vss cparasitic c=20f ; input pin to both stages
-xwop outp vss cparasitic c=15f
-xwon outn vss cparasitic c=15f
-xwvb vb1 vss cparasitic c=10f
-xwv2 vb2 vss cparasitic c=10f
 .ends

@@ -1,5 +1,5 @@
 * maglessbalun
-.include lna_core.spice
+.include lna_core_wired.spice
 .include bias_gm.spice
 
 .subckt maglessbalun vdd vss rfin outp outn

@@ -85,15 +85,4 @@ xrm10 ma9 iota vss rhigh w=0.5u l=176u b=0
 xca amp vss cap_cmim w=62u l=62u ; 6 pF dominant pole, bottom plate on vss
 xcf amp loopa cap_cmim w=80u l=80u ; 9.6 pF, with xcc and the cs gate behind xrh (cc and the M2 gates, about 4.3 pF)
 xcc loopa vss cap_cmim w=36u l=36u ; 2 pF
-
-* estimated wire loads
-xw1 repcg vss cparasitic c=10f
-xw2 repcs vss cparasitic c=10f
-xw3 loopa vss cparasitic c=10f
-xw4 loopb vss cparasitic c=5f
-xw5 mir vss cparasitic c=3f
-xw9 amp vss cparasitic c=3f
-xw6 tail vss cparasitic c=3f
-xw7 cas vss cparasitic c=2f
-xw8 srcg vss cparasitic c=3f
 .ends

@@ -47,7 +47,6 @@ xl2_28 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xl2_29 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xl2_30 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-
 * replica loads, twelve and thirty-two units, one unit an instance
 * the replica ratio is 2.67 against the main 2.5, so the cs stage runs 7 percent
 * above the load ratio. that recentres the balance left by the wider M2c and
@@ -175,12 +174,4 @@ xpd srva vdd vss vss sg13_lv_nmos w=0.15u l=20u
 
 * gate line
 xcg srvb vdd cap_cmim w=40u l=40u ; 2.4 pF, the gate line follows vdd
-
-* estimated wire loads
-xwg srvb vss cparasitic c=15f
-xwa sensea vss cparasitic c=6f
-xwb senseb vss cparasitic c=6f
-xwt tap vss cparasitic c=3f
-xwf first vss cparasitic c=3f
-xws starve vss cparasitic c=2f
 .ends
