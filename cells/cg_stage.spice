@@ -25,9 +25,15 @@ xrs2 msrc vss vss rhigh w=0.5u l=20u b=0 ; about 55 kohm, sets the slope and an 
 
 * vb1 filter
 xrf icg vb1 vss rhigh w=0.5u l=20u b=0 ; about 55 kohm, with xcb a 1 MHz filter against supply ripple from the icg mirror
-xcb vb1 vss cap_cmim w=36u l=36u ; holds vb1 against the drain-gate coupling of M2c and the replicas
+xcb vb1 vss cap_cmim w=25.5u l=25.5u ; holds vb1 against the drain-gate coupling of M2c and the replicas
+xcb_2 vb1 vss cap_cmim w=25.5u l=25.5u
 
 * M1 gate
 xrg vb1 vg1 vss rhigh w=0.5u l=20u b=0 ; second section, so the M1 gate sees only its own drain-gate coupling
-xcg vg1 vss cap_cmim w=74u l=74u ; 8 pF, rf ground for the M1 gate, and it halves the ripple that the drain-gate capacitance couples in
+xcg vg1 vss cap_cmim w=30u l=30u ; 8 pF in six units, 30 um being the largest the generator draws, rf ground for the M1 gate, and it halves the ripple that the drain-gate capacitance couples in
+xcg_2 vg1 vss cap_cmim w=30u l=30u
+xcg_3 vg1 vss cap_cmim w=30u l=30u
+xcg_4 vg1 vss cap_cmim w=30u l=30u
+xcg_5 vg1 vss cap_cmim w=30u l=30u
+xcg_6 vg1 vss cap_cmim w=30u l=30u
 .ends

@@ -1,6 +1,9 @@
 * cs_stage
 .subckt cs_stage outn rfin vctl vb2 vss
-xcc rfin g2 cap_cmim w=52u l=52u ; 4 pF, bottom plate on the gate side, so that little signal is lost to the M2 gate capacitance
+xcc rfin g2 cap_cmim w=26u l=26u ; 4 pF in four units, bottom plate on the gate side, so that little signal is lost to the M2 gate capacitance
+xcc_2 rfin g2 cap_cmim w=26u l=26u
+xcc_3 rfin g2 cap_cmim w=26u l=26u
+xcc_4 rfin g2 cap_cmim w=26u l=26u
 xrh vctl g2 vss rhigh w=0.5u l=10u b=0 ; about 30 kohm, puts the cc corner near 1.3 MHz
 
 * M2 in eight instances, each with its own gate strap, to divide the gate resistance of the rf model

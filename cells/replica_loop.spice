@@ -82,7 +82,20 @@ xrm7 ma6 ma7 vss rhigh w=0.5u l=176u b=0
 xrm8 ma7 ma8 vss rhigh w=0.5u l=176u b=0
 xrm9 ma8 ma9 vss rhigh w=0.5u l=176u b=0
 xrm10 ma9 iota vss rhigh w=0.5u l=176u b=0
-xca amp vss cap_cmim w=62u l=62u ; 6 pF dominant pole, bottom plate on vss
-xcf amp loopa cap_cmim w=80u l=80u ; 9.6 pF, with xcc and the cs gate behind xrh (cc and the M2 gates, about 4.3 pF)
-xcc loopa vss cap_cmim w=36u l=36u ; 2 pF
+xca amp vss cap_cmim w=25.3u l=25.3u ; 6 pF in six units (the generator draws up to 30 um), dominant pole, bottom plate on vss
+xca_2 amp vss cap_cmim w=25.3u l=25.3u
+xca_3 amp vss cap_cmim w=25.3u l=25.3u
+xca_4 amp vss cap_cmim w=25.3u l=25.3u
+xca_5 amp vss cap_cmim w=25.3u l=25.3u
+xca_6 amp vss cap_cmim w=25.3u l=25.3u
+xcf amp loopa cap_cmim w=28.3u l=28.3u ; 9.6 pF in eight units, with xcc and the cs gate behind xrh (cc and the M2 gates, about 4.3 pF)
+xcf_2 amp loopa cap_cmim w=28.3u l=28.3u
+xcf_3 amp loopa cap_cmim w=28.3u l=28.3u
+xcf_4 amp loopa cap_cmim w=28.3u l=28.3u
+xcf_5 amp loopa cap_cmim w=28.3u l=28.3u
+xcf_6 amp loopa cap_cmim w=28.3u l=28.3u
+xcf_7 amp loopa cap_cmim w=28.3u l=28.3u
+xcf_8 amp loopa cap_cmim w=28.3u l=28.3u
+xcc loopa vss cap_cmim w=25.5u l=25.5u ; 2 pF
+xcc_2 loopa vss cap_cmim w=25.5u l=25.5u
 .ends

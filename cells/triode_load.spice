@@ -173,5 +173,6 @@ xpm mirror vss vdd vdd sg13_lv_pmos w=0.15u l=20u ; balances xpf
 xpd srva vdd vss vss sg13_lv_nmos w=0.15u l=20u
 
 * gate line
-xcg srvb vdd cap_cmim w=40u l=40u ; 2.4 pF, the gate line follows vdd
+xcg srvb vdd cap_cmim w=28.3u l=28.3u ; 2.4 pF in two units, the gate line follows vdd
+xcg_2 srvb vdd cap_cmim w=28.3u l=28.3u
 .ends
