@@ -4,7 +4,7 @@ PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BLOCKS := cg_stage cs_stage triode_load replica_loop lna_core
 
-.PHONY: setup tt test signoff diag plots layout
+.PHONY: setup tt test signoff diag plots layout rules
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -41,3 +41,7 @@ layout:
 	@for cell in $(BLOCKS); do \
 	  $(PYTHON) layout/resistor_layers.py build/gds/$${cell}_magic.gds build/gds/$$cell.gds || exit 1; \
 	done
+
+# latch-up tie distance and wide-metal spacing on the drawn core
+rules:
+	$(PYTHON) layout/rules.py build/gds/lna_core.gds lna_core
