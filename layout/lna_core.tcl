@@ -5,6 +5,7 @@
 drc off
 crashbackups stop
 snap internal
+set pins [dict create]
 
 # helpers, in um
 proc device {instance generator x y args} {
@@ -23,10 +24,12 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# a labelled port, kept in ::pins for the routes of the level above
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     label $name FreeSans 0.5 0 0 0 c $layer
     port make
+    dict lappend ::pins "[cellname list self] $name" [list $x1 $y1 $x2 $y2 $layer]
 }
 
 # cg stage
