@@ -57,13 +57,13 @@ proc triode_load_array {ax ay} {
     set half DBACDBDBDABCDBDBDACBD
     set row "X${half}EFBFE[string reverse $half]X"
     set slots [string length $row]
-    set rowpitch 8.15
+    set rowpitch 9.85
     set track(A) {1.1 1.7}
-    set track(B) {2.0 2.6}
-    set track(C) {2.9 3.2}
-    set track(D) {3.5 3.8}
-    set track(E) {4.1 4.4}
-    set track(F) {4.7 5.0}
+    set track(C) {2.7 3.0}
+    set track(D) {3.3 3.6}
+    set track(E) {3.9 4.2}
+    set track(F) {4.5 4.8}
+    set track(B) {5.8 6.4}
     set width [expr {$slots * $pitch}]
     set right [expr {$ax + $width}]
     set count 0
@@ -93,14 +93,14 @@ proc triode_load_array {ax ay} {
                     append name _$number
                 }
             }
-            device $name sg13_lv_pmos $x [expr {$yb + 5.0}] w 2 l 0.13 nf 1 topc 1 botc 0 \
+            device $name sg13_lv_pmos $x [expr {$yb + 6.7}] w 2 l 0.13 nf 1 topc 1 botc 0 \
                 viasrc 0 viadrn 0 viagate 0
-            set stripe [expr {$yb + 5.38}]
+            set stripe [expr {$yb + 7.08}]
             # source to the bus
             triode_load_rect metal1 [expr {$cx + 0.125}] $yb [expr {$cx + 0.385}] $stripe
             if {$group eq "X"} {
                 triode_load_rect metal1 [expr {$cx - 0.125 - 0.26}] $yb [expr {$cx - 0.125}] $stripe
-                triode_load_rect metal1 [expr {$cx - 0.385}] [expr {$yb + 7.2}] [expr {$cx + 0.385}] [expr {$yb + 7.61}]
+                triode_load_rect metal1 [expr {$cx - 0.385}] [expr {$yb + 8.9}] [expr {$cx + 0.385}] [expr {$yb + 9.31}]
             } else {
                 lassign $track($group) t1 t2
                 triode_load_rect metal1 [expr {$cx - 0.385}] [expr {$yb + $t1}] [expr {$cx - 0.125}] $stripe
@@ -109,8 +109,8 @@ proc triode_load_array {ax ay} {
         }
         if {$live} {
             # gate line
-            triode_load_rect metal1 [expr {$ax + $pitch + 0.585}] [expr {$yb + 7.45}] \
-                [expr {$right - $pitch - 0.585}] [expr {$yb + 7.85}]
+            triode_load_rect metal1 [expr {$ax + $pitch + 0.585}] [expr {$yb + 9.15}] \
+                [expr {$right - $pitch - 0.585}] [expr {$yb + 9.55}]
             foreach group {A B C D E F} {
                 lassign $track($group) t1 t2
                 triode_load_rect metal2 [expr {$ax + 0.4}] [expr {$yb + $t1}] [expr {$right + 8.0}] [expr {$yb + $t2}]
@@ -141,10 +141,10 @@ proc triode_load_array {ax ay} {
     }
     # gate lines joined above the last live unit
     set x [expr {$right - $pitch - 1.2}]
-    triode_load_rect metal3 $x [expr {$ay + $rowpitch + 7.45}] [expr {$x + 0.6}] [expr {$ay + $rowpitch * 4}]
+    triode_load_rect metal3 $x [expr {$ay + $rowpitch + 9.15}] [expr {$x + 0.6}] [expr {$ay + $rowpitch * 4}]
     foreach r {1 2} {
         set yb [expr {$ay + $r * $rowpitch}]
-        triode_load_stack 1 3 $x [expr {$yb + 7.45}] [expr {$x + 0.6}] [expr {$yb + 7.85}]
+        triode_load_stack 1 3 $x [expr {$yb + 9.15}] [expr {$x + 0.6}] [expr {$yb + 9.55}]
     }
     set join(G) [list $x [expr {$ay + $rowpitch * 4}]]
     # well over the array
@@ -291,7 +291,8 @@ proc triode_load {} {
     set triode_load_drops {}
     load triode_load
     set width 150.0
-    set height 144.0
+    set lift 6.8
+    set height [expr {144.0 + $lift}]
     set ax 40.0
     set ay 4.0
 
@@ -303,13 +304,15 @@ proc triode_load {} {
     pin outn metal3 [expr {$centre + 2.0}] 0 [expr {$centre + 4.0}] 1.0
 
     # channels: base and buses from the bottom
-    array set triode_load_channels {
-        0 {37.5 {repcg vss repcs vdd srvb sensea senseb}}
-        1 {51.2 {ild sinka sinkb sensea senseb}}
-        2 {61.3 {tail srva mirror first starve either vss}}
-        3 {75.0 {iserv sensea tap senseb starve vdd mirror first srva}}
-        4 {90.3 {first sensea vss vdd tap mirror starve}}
-        5 {104.6 {vdd tap senseb zero srva srvb}}
+    foreach {channel base nets} {
+        0 37.5 {repcg vss repcs vdd srvb sensea senseb}
+        1 51.2 {ild sinka sinkb sensea senseb}
+        2 61.3 {tail srva mirror first starve either vss}
+        3 75.0 {iserv sensea tap senseb starve vdd mirror first srva}
+        4 90.3 {first sensea vss vdd tap mirror starve}
+        5 104.6 {vdd tap senseb zero srva srvb}
+    } {
+        set triode_load_channels($channel) [list [expr {$base + $lift}] $nets]
     }
     # array to channel 0
     array set join $joins
@@ -318,11 +321,11 @@ proc triode_load {} {
         set x [expr {$x + ($group eq "G" ? 0.3 : 0.4)}]
         triode_load_drop $net 0 $x [expr {$y - 0.4}]
     }
-    triode_load_stack 1 3 [expr {$right + 0.5}] [expr {$ay + 24.45 - 0.0}] [expr {$right + 1.5}] [expr {$ay + 25.25}]
-    triode_load_drop vdd 0 [expr {$right + 1.0}] [expr {$ay + 24.45}]
+    triode_load_stack 1 3 [expr {$right + 0.5}] [expr {$ay + 29.55}] [expr {$right + 1.5}] [expr {$ay + 30.35}]
+    triode_load_drop vdd 0 [expr {$right + 1.0}] [expr {$ay + 29.55}]
 
     # sinks, sources on the vss tap
-    set yd0 45.5
+    set yd0 [expr {45.5 + $lift}]
     set xia [triode_load_mos xia sg13_lv_nmos 4 $yd0 4 2 12]
     set xid [triode_load_mos xid sg13_lv_nmos 35 $yd0 4 2 3]
     set xib [triode_load_mos xib sg13_lv_nmos 45 $yd0 4 2 28]
@@ -350,7 +353,7 @@ proc triode_load {} {
     triode_load_rect metal1 2.8 [expr {$yd0 - 1.0}] 120.2 [expr {$yd0 - 0.4}]
 
     # cascodes
-    set yd0 57.6
+    set yd0 [expr {57.6 + $lift}]
     set xca [triode_load_mos xca sg13_lv_nmos 20 $yd0 2 0.5 12]
     set xcb [triode_load_mos xcb sg13_lv_nmos 60 $yd0 2 0.5 28]
     foreach {dev net} [list $xca sinka $xcb sinkb] {
@@ -379,7 +382,7 @@ proc triode_load {} {
     triode_load_drop vss 2 3.2 [expr {$yd0 - 0.9}]
 
     # error amplifier, second stage sink, start-up pulls
-    set yd0 69.3
+    set yd0 [expr {69.3 + $lift}]
     set xtd [triode_load_mos xtd sg13_lv_nmos 4 $yd0 4 0.5 8]
     set xtail [triode_load_mos xtail sg13_lv_nmos 13 $yd0 4 0.5 8]
     set xsink [triode_load_mos xsink sg13_lv_nmos 22 $yd0 4 0.5 8]
@@ -437,7 +440,7 @@ proc triode_load {} {
     triode_load_drop vdd 3 [dict get $xpd gate] [dict get $xpd gatey]
 
     # pmos row: mirror, second stage driver, clamp
-    set yd0 84.6
+    set yd0 [expr {84.6 + $lift}]
     set xmp1 [triode_load_mos xmp1 sg13_lv_pmos 4 $yd0 4 2 8]
     set xmp2 [triode_load_mos xmp2 sg13_lv_pmos 25 $yd0 4 2 8]
     set xdrive [triode_load_mos xdrive sg13_lv_pmos 47 $yd0 4 2 16]
@@ -467,7 +470,7 @@ proc triode_load {} {
     triode_load_drop sensea 4 [dict get $xclamp cx] [triode_load_gate $xclamp [dict get $xclamp cx]]
 
     # divider row: eighteen rhigh units with shared rings, then xrz; weak pmos pulls beside
-    set yr 95.0
+    set yr [expr {95.0 + $lift}]
     set x 4.0
     for {set k 1} {$k <= 18} {incr k} {
         set length [expr {$k == 18 ? 6.6 : 5.0}]
@@ -524,7 +527,7 @@ proc triode_load {} {
     triode_load_drop vdd 4 49.8 [expr {$yd0 - 0.9}]
 
     # capacitors: top plate by a topmetal1 strap down to the channel, bottom plate by metal5
-    set yc 111.5
+    set yc [expr {111.5 + $lift}]
     foreach {name x w topnet bottomnet} {xcg 2.0 28.3 srvb vdd xcg_2 34.0 28.3 srvb vdd xcc 66.0 26 zero srva
                                          xct 96.0 9.5 vdd tap xcs 110.0 6 tap senseb} {
         lassign [device $name cap_cmim $x $yc w $w l $w] x1 y1 x2 y2
