@@ -73,7 +73,7 @@ proc replica_loop_strap {y x1 x2 xs {h 0.8}} {
 proc replica_loop_gate {y x1 x2 xs} {
     rect metal3 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
     foreach x $xs {
-        rect via2 [expr {$x - 0.2}] [expr {$y - 0.145}] [expr {$x + 0.2}] [expr {$y + 0.145}]
+        rect via2 [expr {$x - 0.2}] [expr {$y - 0.1}] [expr {$x + 0.2}] [expr {$y + 0.1}]
     }
 }
 
@@ -98,14 +98,14 @@ proc replica_loop_dummy {mos} {
 proc replica_loop_ring_tie {x mos} {
     lassign $mos cx cy pitch nf w
     set ring [expr {$cy - $w / 2 - 0.67}]
-    rect metal1 [expr {$x - 0.3}] [expr {$ring - 0.25}] [expr {$x + 0.3}] [expr {$ring + 0.16}]
-    rect metal2 [expr {$x - 0.25}] 0.5 [expr {$x + 0.25}] [expr {$ring + 0.16}]
-    rect via1 [expr {$x - 0.2}] [expr {$ring - 0.2}] [expr {$x + 0.2}] [expr {$ring + 0.11}]
+    rect metal1 [expr {$x - 0.3}] [expr {$ring - 0.35}] [expr {$x + 0.3}] [expr {$ring + 0.16}]
+    rect metal2 [expr {$x - 0.25}] 0.5 [expr {$x + 0.25}] [expr {$ring + 0.05}]
+    rect via1 [expr {$x - 0.2}] [expr {$ring - 0.3}] [expr {$x + 0.2}] [expr {$ring + 0.05}]
 }
 
 proc replica_loop {} {
     load replica_loop
-    set width 211.0
+    set width 216.0
     set height 196.0
 
     # trunks at the left edge
@@ -165,16 +165,16 @@ proc replica_loop {} {
     set yvb2 $ygate
 
     # rb
-    set bounds [device xrb rppd 17.0 48.0 w 2 l 3.75 bar 0 nx 3]
+    set bounds [device xrb rppd 16.78 48.0 w 2 l 3.75 bar 0 nx 3 res_spacing 0.7]
     lassign $bounds x1 y1 x2 y2
     set cx [expr {($x1 + $x2) / 2.0}]
     set cy [expr {($y1 + $y2) / 2.0}]
     set ysrcg [expr {$cy + 2.115}]
     set ybot [expr {$cy - 2.115}]
-    rect metal2 [expr {$cx - 3.41}] [expr {$ysrcg - 0.185}] [expr {$cx + 3.41}] [expr {$ysrcg + 0.185}]
-    rect metal2 [expr {$cx - 3.41}] [expr {$ybot - 0.185}] [expr {$cx + 3.41}] [expr {$ybot + 0.185}]
+    rect metal2 [expr {$cx - 3.63}] [expr {$ysrcg - 0.185}] [expr {$cx + 3.63}] [expr {$ysrcg + 0.185}]
+    rect metal2 [expr {$cx - 3.63}] [expr {$ybot - 0.185}] [expr {$cx + 3.63}] [expr {$ybot + 0.185}]
     rect metal3 $tvss [expr {$ybot - 0.3}] [expr {$cx + 3.2}] [expr {$ybot + 0.3}]
-    foreach x [list [expr {$cx - 2.48}] $cx [expr {$cx + 2.48}]] {
+    foreach x [list [expr {$cx - 2.7}] $cx [expr {$cx + 2.7}]] {
         rect via2 [expr {$x - 0.3}] [expr {$ybot - 0.145}] [expr {$x + 0.3}] [expr {$ybot + 0.145}]
     }
     replica_loop_via via3 $tvss $ybot
@@ -212,7 +212,7 @@ proc replica_loop {} {
     set yvb1 $ygate
 
     # ota reference and tail
-    set md [replica_loop_mos xmd sg13_lv_nmos 12.0 75.0 10 2 8]
+    set md [replica_loop_mos xmd sg13_lv_nmos 12.0 75.0 10 2 8 viasrc 90 viadrn 90]
     lassign $md cx cy
     set yrow $cy
     set xiota 40.0
@@ -226,13 +226,13 @@ proc replica_loop {} {
     replica_loop_via via3 [expr {$cx + 8.0}] [expr {$cy + 2.5}]
     replica_loop_via via3 [expr {$cx + 8.0}] $ygate
     replica_loop_via via3 $xiota $ygate
-    set bounds [device xmt sg13_lv_nmos 34.0 [expr {$cy - 3.455}] w 5 l 2 nf 1 guard 1 botc 0]
+    set bounds [device xmt sg13_lv_nmos 34.0 [expr {$cy - 3.55}] w 5 l 2 nf 1 guard 1]
     lassign $bounds x1 y1 x2 y2
     set tx [expr {($x1 + $x2) / 2.0}]
     set ty [expr {($y1 + $y2) / 2.0}]
-    rect metal3 [expr {$tx - 0.9}] [expr {$ty + 2.375}] [expr {$xiota + 0.4}] [expr {$ty + 2.875}]
-    rect via2 [expr {$tx - 0.6}] [expr {$ty + 2.48}] [expr {$tx + 0.6}] [expr {$ty + 2.77}]
-    replica_loop_via via3 $xiota [expr {$ty + 2.625}]
+    rect metal3 [expr {$tx - 0.9}] [expr {$ty + 2.47}] [expr {$xiota + 0.4}] [expr {$ty + 2.97}]
+    rect via2 [expr {$tx - 0.6}] [expr {$ty + 2.575}] [expr {$tx + 0.6}] [expr {$ty + 2.865}]
+    replica_loop_via via3 $xiota [expr {$ty + 2.72}]
     replica_loop_strap [expr {$ty + 0.9}] [expr {$tx - 1.5}] [expr {$xtail + 0.4}] [list [expr {$tx - 1.19}]] 0.6
     replica_loop_via via3 $xtail [expr {$ty + 0.9}]
     replica_loop_strap [expr {$ty - 1.0}] $tvss [expr {$tx + 1.5}] [list [expr {$tx + 1.19}]] 0.6
@@ -250,7 +250,7 @@ proc replica_loop {} {
         set units {}
         foreach side $pattern column $columns {
             set name [expr {$side eq "a" ? "xmia" : "xmib"}]
-            lappend units $side [replica_loop_mos ${name}_$row[llength $units] sg13_hv_nmos $column $y 10 4 4]
+            lappend units $side [replica_loop_mos ${name}_$row[llength $units] sg13_hv_nmos $column $y 10 4 4 viasrc 90 viadrn 90]
         }
         set cy [lindex $units 1 1]
         set x1 12.5
@@ -289,7 +289,7 @@ proc replica_loop {} {
     set units {}
     foreach side {a b b a} column {12.0 33.36 54.72 76.08} {
         set name [expr {$side eq "a" ? "xmla" : "xmlb"}]
-        lappend units $side [replica_loop_mos ${name}_[llength $units] sg13_lv_pmos $column 173.5 10 4 4]
+        lappend units $side [replica_loop_mos ${name}_[llength $units] sg13_lv_pmos $column 173.5 10 4 4 viasrc 90 viadrn 90]
     }
     set cy [lindex $units 1 1]
     set x1 12.5
@@ -421,7 +421,8 @@ proc replica_loop {} {
     replica_loop_via via2 $x 1.0
 
     # divider strings, one bar each, interleaved d m m d
-    set bounds [device xrd rhigh 188.5 6.5 w 0.5 l 176 bar 0 nx 20]
+    # wider bar spacing than the generator's, so that the extblock of each bar clears the next
+    set bounds [device xrd rhigh 188.5 6.5 w 0.5 l 176 bar 0 nx 20 res_spacing 0.7]
     lassign $bounds x1 y1 x2 y2
     set cx [expr {($x1 + $x2) / 2.0}]
     set cy [expr {($y1 + $y2) / 2.0}]
@@ -429,7 +430,10 @@ proc replica_loop {} {
     set ybottom [expr {$cy - 88.24}]
     set bars {}
     for {set bar 0} {$bar < 20} {incr bar} {
-        lappend bars [expr {$cx + ($bar - 9.5) * 0.98}]
+        lappend bars [expr {$cx + ($bar - 9.5) * 1.2}]
+        foreach y [list $ytop $ybottom] {
+            rect metal2 [expr {[lindex $bars end] - 0.18}] [expr {$y - 0.22}] [expr {[lindex $bars end] + 0.18}] [expr {$y + 0.22}]
+        }
     }
     foreach {a b end} {
         3 4 top 7 8 top 11 12 top 15 16 top 18 19 top
