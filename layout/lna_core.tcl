@@ -103,6 +103,15 @@ proc replica_loop_ring_tie {x mos} {
     rect via1 [expr {$x - 0.2}] [expr {$ring - 0.3}] [expr {$x + 0.2}] [expr {$ring + 0.05}]
 }
 
+# guard ring tied up to a vss strap in metal3, on the ring's left side
+proc replica_loop_ring_strap {mos y} {
+    lassign $mos cx cy pitch nf
+    set x [expr {$cx - $nf * $pitch / 2.0 - 0.59}]
+    rect metal1 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.16}] [expr {$y + 0.3}]
+    rect via1 [expr {$x - 0.26}] [expr {$y - 0.2}] [expr {$x + 0.12}] [expr {$y + 0.2}]
+    rect via2 [expr {$x - 0.26}] [expr {$y - 0.2}] [expr {$x + 0.12}] [expr {$y + 0.2}]
+}
+
 proc replica_loop {} {
     load replica_loop
     set width 216.0
@@ -159,12 +168,16 @@ proc replica_loop {} {
             replica_loop_via via3 $x $y
         }
     }
+    rect metal3 $tvss [expr {$cy - 0.3}] [expr {$cx - 3.0}] [expr {$cy + 0.3}]
+    replica_loop_ring_strap $m2c $cy
+    replica_loop_via via3 $tvss $cy
     set ygate [expr {$cy + 11.22}]
     replica_loop_gate $ygate $tvb2 [expr {$cx + 2.5}] [list [expr {$cx - 1.5}] [expr {$cx + 1.5}]]
     replica_loop_via via3 $tvb2 $ygate
     set yvb2 $ygate
 
     # rb
+    # wider bar spacing than the generator's, so that the extblock of each bar clears the next
     set bounds [device xrb rppd 16.78 48.0 w 2 l 3.75 bar 0 nx 3 res_spacing 0.7]
     lassign $bounds x1 y1 x2 y2
     set cx [expr {($x1 + $x2) / 2.0}]
@@ -191,6 +204,7 @@ proc replica_loop {} {
     }
     rect metal3 $tvss [expr {$cy - 2.25}] [expr {[lindex $dummy2 0] + 0.4}] [expr {$cy - 1.75}]
     replica_loop_via via3 $tvss [expr {$cy - 2.0}]
+    replica_loop_ring_strap $m1r [expr {$cy - 2.0}]
     foreach y [list [expr {$cy - 3.3}] [expr {$cy - 0.7}]] {
         replica_loop_strap $y [expr {$cx - 3.2}] [expr {$cx + 3.2}] [replica_loop_strips $m1r 0] 0.6
     }
@@ -219,6 +233,7 @@ proc replica_loop {} {
     set xtail 44.0
     replica_loop_strap [expr {$cy - 2.5}] $tvss [expr {$cx + 9.8}] [replica_loop_strips $md 0]
     replica_loop_via via3 $tvss [expr {$cy - 2.5}]
+    replica_loop_ring_strap $md [expr {$cy - 2.5}]
     replica_loop_strap [expr {$cy + 2.5}] [expr {$cx - 9.8}] [expr {$cx + 9.8}] [replica_loop_strips $md 1]
     set ygate [expr {$cy + 5.22}]
     replica_loop_gate $ygate [expr {$cx - 9.0}] [expr {$xiota + 0.4}] [list [expr {$cx - 6.0}] [expr {$cx - 2.0}] [expr {$cx + 2.0}] [expr {$cx + 6.0}]]
@@ -237,6 +252,7 @@ proc replica_loop {} {
     replica_loop_via via3 $xtail [expr {$ty + 0.9}]
     replica_loop_strap [expr {$ty - 1.0}] $tvss [expr {$tx + 1.5}] [list [expr {$tx + 1.19}]] 0.6
     replica_loop_via via3 $tvss [expr {$ty - 1.0}]
+    replica_loop_ring_strap [list $tx $ty 2.38 1] [expr {$ty - 1.0}]
     set ytail1 [expr {$ty + 0.6}]
 
     # input pair in abba rows, a is xmia (repcs, mir), b is xmib (repcg, amp)
@@ -276,6 +292,11 @@ proc replica_loop {} {
         replica_loop_gate [expr {$cy + 5.22}] $trepcs $x2 $gatesa
         replica_loop_gate [expr {$cy - 5.22}] $trepcg $x2 $gatesb
         replica_loop_via via3 $trepcs [expr {$cy + 5.22}]
+        rect metal3 $tvss [expr {$cy + 3.3}] $x2 [expr {$cy + 3.9}]
+        replica_loop_via via3 $tvss [expr {$cy + 3.6}]
+        foreach {side mos} $units {
+            replica_loop_ring_strap $mos [expr {$cy + 3.6}]
+        }
         replica_loop_via via3 $trepcg [expr {$cy - 5.22}]
         replica_loop_via via3 $xtail [expr {$cy - 3.0}]
         replica_loop_via via3 $xmir [expr {$cy - 0.6}]
@@ -342,7 +363,7 @@ proc replica_loop {} {
     pin loopa metal3 0 30.0 [expr {$tloopa + 0.4}] 31.0
 
     # left edge pins and trunks
-    replica_loop_trunk $tvss 0.6 80.5
+    replica_loop_trunk $tvss 0.6 144.0
     replica_loop_via via2 $tvss 1.0
     replica_loop_via via3 $tvss 1.0
     rect metal3 [expr {$tvss - 0.4}] 0.6 [expr {$tvss + 0.4}] 1.4
