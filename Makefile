@@ -2,7 +2,6 @@ CONFIG := signoff/maglessbalun.toml
 BENCHES := ac noise psrr loop startup function
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-BLOCKS := cg_stage cs_stage triode_load replica_loop lna_core
 
 .PHONY: setup tt test signoff diag plots layout rules
 
@@ -33,14 +32,12 @@ diag:
 plots:
 	$(PYTHON) scripts/plots.py
 
-# the drawn core, and each block alone for its own checks
+# the drawn core, with each block a cell of its own
 layout:
 	mkdir -p build/gds
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl < /dev/null > magic.log 2>&1; \
 	  grep -q '^LAYOUT WRITTEN' magic.log || { grep -i 'error\|failed' magic.log | tail -20; exit 1; }
-	@for cell in $(BLOCKS); do \
-	  $(PYTHON) layout/resistor_layers.py build/gds/$${cell}_magic.gds build/gds/$$cell.gds || exit 1; \
-	done
+	$(PYTHON) layout/resistor_layers.py build/gds/lna_core_magic.gds build/gds/lna_core.gds
 
 # latch-up tie distance and wide-metal spacing on the drawn core
 rules:

@@ -1,7 +1,7 @@
 """Add the layers that Magic leaves out of its rppd and rhigh cells.
 
 Magic writes the kit's poly resistors without EXTBlock (111/0), and rhigh
-without nSD (7/0). Both go over each resistor's poly, its body (128/0) and heads (5/0),, grown as the kit's
+without nSD (7/0). Both go over each resistor's poly, its body (128/0) and heads (5/0), grown as the kit's
 own cells grow them. Usage: resistor_layers.py IN.gds OUT.gds
 """
 import sys
@@ -13,6 +13,7 @@ POLYRES = (128, 0)
 EXTBLOCK = (111, 0)
 NSD = (7, 0)
 GROW_UM = 0.18
+EXTBLOCK_SPACE_UM = 0.31
 
 
 def mend(layout):
@@ -31,7 +32,9 @@ def mend(layout):
             body += db.Region(cell.shapes(index))
         if body.is_empty():
             raise ValueError(f"resistor cell {cell.name} has no poly")
-        body = body.merged().sized(grow)
+        # gaps under the EXTBlock space rule are closed, as between the bars of one generator call
+        close = int(round(EXTBLOCK_SPACE_UM / 2 / layout.dbu))
+        body = body.merged().sized(grow).sized(close).sized(-close)
         cell.shapes(extblock).insert(body)
         if kind == "rhigh":
             cell.shapes(nsd).insert(body)

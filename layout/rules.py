@@ -133,6 +133,19 @@ def tie_distance(layout, cell, reach_um=TIE_REACH_UM, grid_um=GRID_UM):
     return Result("LU.b", worst, place, reach_um, worst <= reach_um, f"on a {grid_um} um grid")
 
 
+def beside_wide(edge, other, sides):
+    """Longest run, projected onto other, of the parts of edge that are the side of a wide line."""
+    direction = db.DVector(other.d()) / other.length() if other.length() else None
+    if direction is None:
+        return 0
+    longest = 0
+    for part in (db.Edges([edge]) & sides).each():
+        ends = sorted(db.DVector(point - other.p1).sprod(direction) for point in (part.p1, part.p2))
+        overlap = min(ends[1], other.length()) - max(ends[0], 0)
+        longest = max(longest, overlap)
+    return longest
+
+
 def wide_spacing(layout, cell, rule):
     """Least space beside a line wider than rule.wider_um, over a parallel run above rule.run_um."""
     dbu = layout.dbu
@@ -149,7 +162,7 @@ def wide_spacing(layout, cell, rule):
     pairs = metal.space_check(reach, False, db.Metrics.Projection, None, run, None)
     worst = None
     for pair in pairs.each():
-        if not any(not (db.Edges([edge]) & sides).is_empty() for edge in (pair.first, pair.second)):
+        if beside_wide(pair.first, pair.second, sides) <= run and beside_wide(pair.second, pair.first, sides) <= run:
             continue
         if worst is None or pair.distance() < worst.distance():
             worst = pair

@@ -105,6 +105,17 @@ def test_short_run_is_not_measured(tmp_path):
     assert found.passed and found.worst_um is None
 
 
+@pytest.mark.parametrize("pad, measured", [(0.6, False), (2.0, True)])
+def test_run_counts_only_beside_the_wide_part(tmp_path, pad, measured):
+    # a narrow line with a wide pad on it, and a long line beside both at 0.19 um
+    boxes = [(METAL1, 0, 0, 5, 0.16), (METAL1, 2, 0, 2 + pad, 0.6), (METAL1, 0, -0.35, 5, -0.19)]
+    found = result(write(tmp_path, boxes), "M1.wide")
+    if measured:
+        assert found.worst_um == pytest.approx(0.19, abs=0.002) and not found.passed
+    else:
+        assert found.passed and found.worst_um is None
+
+
 def test_narrow_line_is_not_measured(tmp_path):
     found = result(write(tmp_path, neighbours(METAL1, 0.3, 0.19, "right")), "M1.wide")
     assert found.passed and found.worst_um is None
