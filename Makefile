@@ -9,7 +9,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # every bench at tt; a missed row does not stop the others
-tt:
+tt: layout
 	@status=0; \
 	for bench in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$bench --corner tt || status=1; \
@@ -20,7 +20,7 @@ tt:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 	signoff run signoff/lna_core.toml
 
