@@ -68,6 +68,16 @@ proc cg_stage_ptap {x1 y1 x2 y2} {
     rect metal1 $x1 $y1 $x2 $y2
 }
 
+# contacts of one stripe from the generator's middle contact to one end of the finger
+proc cg_stage_stripe {x y1 y2 side} {
+    if {$side eq "low"} {
+        rect ndc [expr {$x + 0.07}] $y1 [expr {$x + 0.23}] [expr {$y2 - 0.18}]
+    } else {
+        rect ndc [expr {$x + 0.07}] [expr {$y1 + 0.18}] [expr {$x + 0.23}] $y2
+    }
+    rect metal1 [expr {$x + 0.02}] $y1 [expr {$x + 0.28}] $y2
+}
+
 proc cg_stage {} {
     load cg_stage
     set width 157.0
@@ -80,7 +90,8 @@ proc cg_stage {} {
     set mx 146.8
     set my 7.0
     set px 118.6
-    device xm1 sg13_lv_nmos $mx $my w 11.5 l 0.13 nf 12 guard 0 conn_gates 1 viagate 0
+    # diffcov 20 leaves the generator's contacts on the middle fifth of each finger
+    device xm1 sg13_lv_nmos $mx $my w 11.5 l 0.13 nf 12 guard 0 conn_gates 1 viagate 0 viasrc 0 viadrn 0 diffcov 20
     device xm1r sg13_lv_nmos [expr {$mx - 2.61}] $my w 11.5 l 0.13 nf 1 guard 0 viagate 0
     # dummy gates carry no diffusion and hang on the gate ring
     foreach centre [list [expr {$mx - 0.17}] [expr {$mx + 6.59}]] {
@@ -95,13 +106,19 @@ proc cg_stage {} {
     rect metal1 [expr {$mx - 1.2}] [expr {$my + 12.01}] [expr {$mx + 7.62}] [expr {$my + 12.74}]
     rect metal1 [expr {$mx - 1.2}] [expr {$my - 0.5}] [expr {$mx - 0.6}] [expr {$my + 12.74}]
     rect metal1 [expr {$mx + 7.02}] [expr {$my - 0.5}] [expr {$mx + 7.62}] [expr {$my + 12.74}]
-    # source stripes down to rfin, drain stripes up to outp
+    # source stripes contacted on the lower three fifths and out at the bottom to rfin,
+    # drain stripes on the upper three fifths and out at the top to outp. the stripes of
+    # the two nets then face each other only over the middle fifth.
     for {set stripe 0} {$stripe <= 12} {incr stripe} {
         set centre [expr {$mx + 0.15 + 0.51 * $stripe}]
         if {$stripe % 2 == 0} {
-            rect metal2 [expr {$centre - 0.145}] [expr {$my - 1.8}] [expr {$centre + 0.145}] [expr {$my + 11.84}]
+            cg_stage_stripe [expr {$mx + 0.51 * $stripe}] [expr {$my + 0.44}] [expr {$my + 4.985}] low
+            rect via1 [expr {$centre - 0.1}] [expr {$my + 0.49}] [expr {$centre + 0.1}] [expr {$my + 0.69}]
+            rect metal2 [expr {$centre - 0.13}] [expr {$my - 1.8}] [expr {$centre + 0.13}] [expr {$my + 0.74}]
         } else {
-            rect metal2 [expr {$centre - 0.145}] [expr {$my + 0.4}] [expr {$centre + 0.145}] [expr {$my + 14.0}]
+            cg_stage_stripe [expr {$mx + 0.51 * $stripe}] [expr {$my + 7.255}] [expr {$my + 11.8}] high
+            rect via1 [expr {$centre - 0.1}] [expr {$my + 11.55}] [expr {$centre + 0.1}] [expr {$my + 11.75}]
+            rect metal2 [expr {$centre - 0.13}] [expr {$my + 11.5}] [expr {$centre + 0.13}] [expr {$my + 14.0}]
         }
     }
     rect metal2 [expr {$px + 2.7}] 3.2 $width 5.2
@@ -293,6 +310,16 @@ proc cs_stage_stack {x1 y1 x2 y2 bottom top} {
     rect metal$top $x1 $y1 $x2 $y2
 }
 
+# contacts of one stripe from the generator's middle contact to one end of the finger
+proc cs_stage_stripe {x y1 y2 side} {
+    if {$side eq "low"} {
+        rect ndc [expr {$x + 0.07}] $y1 [expr {$x + 0.23}] [expr {$y2 - 0.18}]
+    } else {
+        rect ndc [expr {$x + 0.07}] [expr {$y1 + 0.18}] [expr {$x + 0.23}] $y2
+    }
+    rect metal1 [expr {$x + 0.02}] $y1 [expr {$x + 0.28}] $y2
+}
+
 proc cs_stage {} {
     load cs_stage
     set width 106.0
@@ -322,17 +349,20 @@ proc cs_stage {} {
     }
     for {set unit 0} {$unit < 8} {incr unit} {
         set x [expr {$first + $pitch * $unit}]
-        device xm2_[expr {$unit + 1}] sg13_lv_nmos $x $ny w $finger l 0.13 nf 3 guard 0 conn_gates 1 viagate 0
+        device xm2_[expr {$unit + 1}] sg13_lv_nmos $x $ny w $finger l 0.13 nf 3 guard 0 conn_gates 1 viagate 0 viasrc 0 viadrn 0
         # gate strap closed on the left, down to the g2 line
         rect metal1 [expr {$x - 0.55}] [expr {$ny + 0.07}] [expr {$x + 0.3}] [expr {$ny + 0.23}]
         rect metal1 [expr {$x - 0.55}] $top [expr {$x + 0.3}] [expr {$top + 0.16}]
         rect metal1 [expr {$x - 0.55}] 4.9 [expr {$x - 0.25}] [expr {$top + 0.16}]
+        # drain stripes out at the top to cas, source stripes out at the bottom to vss
         foreach stripe {0 1 2 3} {
             set centre [expr {$x + 0.15 + 0.51 * $stripe}]
             if {$stripe % 2 == 0} {
-                rect metal2 [expr {$centre - 0.145}] [expr {$ny + 0.4}] [expr {$centre + 0.145}] 14.6
+                rect via1 [expr {$centre - 0.1}] [expr {$ny + $finger + 0.05}] [expr {$centre + 0.1}] [expr {$ny + $finger + 0.25}]
+                rect metal2 [expr {$centre - 0.13}] [expr {$ny + $finger}] [expr {$centre + 0.13}] 14.6
             } else {
-                rect metal2 [expr {$centre - 0.145}] 2.0 [expr {$centre + 0.145}] [expr {$ny + $finger + 0.34}]
+                rect via1 [expr {$centre - 0.1}] [expr {$ny + 0.49}] [expr {$centre + 0.1}] [expr {$ny + 0.69}]
+                rect metal2 [expr {$centre - 0.13}] 2.0 [expr {$centre + 0.13}] [expr {$ny + 0.74}]
             }
         }
     }
@@ -350,13 +380,21 @@ proc cs_stage {} {
     set cx {9.88 13.73}
     set ctop [expr {$cy + $cfinger + 0.51}]
     foreach x $cx name {xm2c xm2c_2} {
-        device $name sg13_lv_nmos $x $cy w $cfinger l 0.13 nf 5 guard 0 conn_gates 1 viagate 0
+        # diffcov 20 leaves the generator's contacts on the middle fifth of each finger.
+        # drain stripes are contacted on the upper three fifths and leave at the top,
+        # source stripes on the lower three fifths and leave at the bottom, so that the
+        # stripes of outn and cas face each other only over the middle fifth.
+        device $name sg13_lv_nmos $x $cy w $cfinger l 0.13 nf 5 guard 0 conn_gates 1 viagate 0 viasrc 0 viadrn 0 diffcov 20
         foreach stripe {0 1 2 3 4 5} {
             set centre [expr {$x + 0.15 + 0.51 * $stripe}]
             if {$stripe % 2 == 0} {
-                rect metal2 [expr {$centre - 0.145}] [expr {$cy + 0.4}] [expr {$centre + 0.145}] 39.0
+                cs_stage_stripe [expr {$x + 0.51 * $stripe}] [expr {$cy + 13.555}] [expr {$cy + $cfinger + 0.3}] high
+                rect via1 [expr {$centre - 0.1}] [expr {$cy + $cfinger + 0.05}] [expr {$centre + 0.1}] [expr {$cy + $cfinger + 0.25}]
+                rect metal2 [expr {$centre - 0.13}] [expr {$cy + $cfinger}] [expr {$centre + 0.13}] 39.0
             } else {
-                rect metal2 [expr {$centre - 0.145}] 14.0 [expr {$centre + 0.145}] [expr {$cy + $cfinger + 0.34}]
+                cs_stage_stripe [expr {$x + 0.51 * $stripe}] [expr {$cy + 0.44}] [expr {$cy + 9.185}] low
+                rect via1 [expr {$centre - 0.1}] [expr {$cy + 0.49}] [expr {$centre + 0.1}] [expr {$cy + 0.69}]
+                rect metal2 [expr {$centre - 0.13}] 14.0 [expr {$centre + 0.13}] [expr {$cy + 0.74}]
             }
         }
     }
