@@ -338,7 +338,7 @@ proc cs_stage {} {
     set first 3.11
     set pitch 2.63
     set top [expr {$ny + $finger + 0.51}]
-    foreach x [list 1.5 [expr {$first + 8 * $pitch - 0.8 + 0.8}]] name {xm2_dummy1 xm2_dummy2} {
+    foreach x [list 1.3 [expr {$first + 8 * $pitch}]] name {xm2_dummy1 xm2_dummy2} {
         device $name sg13_lv_nmos $x $ny w $finger l 0.13 nf 1 guard 0 viagate 0
         rect metal1 [expr {$x + 0.51}] [expr {$ny + 0.07}] [expr {$x + 0.81}] [expr {$ny + 0.44}]
         rect metal1 [expr {$x + 0.51}] [expr {$ny + $finger}] [expr {$x + 0.81}] [expr {$top + 0.16}]
@@ -349,26 +349,37 @@ proc cs_stage {} {
     }
     for {set unit 0} {$unit < 8} {incr unit} {
         set x [expr {$first + $pitch * $unit}]
-        device xm2_[expr {$unit + 1}] sg13_lv_nmos $x $ny w $finger l 0.13 nf 3 guard 0 conn_gates 1 viagate 0 viasrc 0 viadrn 0
-        # gate strap closed on the left, down to the g2 line
+        device xm2_[expr {$unit + 1}] sg13_lv_nmos $x $ny w $finger l 0.13 nf 3 guard 0 conn_gates 1 viagate 0 viasrc 0 viadrn 0 diffcov 20
+        # bottom gate row down to the g2 line; the top rows of each pair of instances
+        # share one strap between them, in metal2 so that it sits a layer above the stripes
         rect metal1 [expr {$x - 0.55}] [expr {$ny + 0.07}] [expr {$x + 0.3}] [expr {$ny + 0.23}]
-        rect metal1 [expr {$x - 0.55}] $top [expr {$x + 0.3}] [expr {$top + 0.16}]
-        rect metal1 [expr {$x - 0.55}] 4.9 [expr {$x - 0.25}] [expr {$top + 0.16}]
-        # drain stripes out at the top to cas, source stripes out at the bottom to vss
+        rect metal1 [expr {$x - 0.55}] 5.3 [expr {$x - 0.25}] [expr {$ny + 0.23}]
+        if {$unit % 2 == 0} {
+            rect metal1 [expr {$x + 1.5}] $top [expr {$x + $pitch + 0.3}] [expr {$top + 0.16}]
+        } else {
+            rect metal1 [expr {$x - 0.55}] [expr {$top - 0.1}] [expr {$x - 0.25}] [expr {$top + 0.26}]
+            rect via1 [expr {$x - 0.5}] [expr {$ny - 0.05}] [expr {$x - 0.3}] [expr {$ny + 0.15}]
+            rect via1 [expr {$x - 0.5}] [expr {$top - 0.02}] [expr {$x - 0.3}] [expr {$top + 0.18}]
+            rect metal2 [expr {$x - 0.55}] [expr {$ny - 0.1}] [expr {$x - 0.25}] [expr {$top + 0.23}]
+        }
+        # drain stripes contacted on the upper three fifths and out at the top to cas,
+        # source stripes on the lower three fifths and out at the bottom to vss
         foreach stripe {0 1 2 3} {
             set centre [expr {$x + 0.15 + 0.51 * $stripe}]
             if {$stripe % 2 == 0} {
+                cs_stage_stripe [expr {$x + 0.51 * $stripe}] [expr {$ny + 4.155}] [expr {$ny + $finger + 0.3}] high
                 rect via1 [expr {$centre - 0.1}] [expr {$ny + $finger + 0.05}] [expr {$centre + 0.1}] [expr {$ny + $finger + 0.25}]
                 rect metal2 [expr {$centre - 0.13}] [expr {$ny + $finger}] [expr {$centre + 0.13}] 14.6
             } else {
+                cs_stage_stripe [expr {$x + 0.51 * $stripe}] [expr {$ny + 0.44}] [expr {$ny + 2.915}] low
                 rect via1 [expr {$centre - 0.1}] [expr {$ny + 0.49}] [expr {$centre + 0.1}] [expr {$ny + 0.69}]
                 rect metal2 [expr {$centre - 0.13}] 2.0 [expr {$centre + 0.13}] [expr {$ny + 0.74}]
             }
         }
     }
     # g2 line, up to the bottom plates of cc
-    rect metal1 [expr {$first - 0.55}] 4.9 26.4 5.7
-    rect metal1 25.2 4.9 26.4 9.5
+    rect metal1 [expr {$first - 0.55}] 5.3 26.4 5.7
+    rect metal1 25.2 5.3 26.4 9.5
     cs_stage_stack 25.2 8.0 26.4 9.5 1 5
     rect metal5 25.2 8.0 27.2 9.5
     # cas line
@@ -420,16 +431,15 @@ proc cs_stage {} {
 
     # rfin to the top plates of cc
     pin rfin metal3 0 3.2 1.2 5.2
-    rect metal3 0 3.2 26.4 5.2
+    rect metal3 0 3.2 26.4 4.4
     cs_stage_stack 24.8 3.2 26.4 5.2 3 6
     rect metal6 24.3 2.7 28.8 7.0
 
-    # cc, bottom plates joined into one g2 plate
+    # cc, the two columns of bottom plates joined by one short link away from the top plate joins
     device xcc cap_cmim 27.0 3.5 w 26 l 26 nx 2 ny 2
     rect metal6 [expr {27.0 + 26.4}] 15.0 [expr {27.0 + 28.6}] 18.0
     rect metal6 [expr {27.0 + 26.4}] 43.0 [expr {27.0 + 28.6}] 46.0
-    rect metal5 [expr {27.0 + 27.2}] 3.8 [expr {27.0 + 27.8}] 58.8
-    rect metal5 27.0 [expr {3.8 + 27.2}] 82.0 [expr {3.8 + 27.8}]
+    rect metal5 [expr {27.0 + 27.2}] 8.0 [expr {27.0 + 27.8}] 9.5
 
     # xrh from vctl to g2
     device xrh rhigh 84.0 8.0 w 0.5 l 10 bar 0 vias 0 guard 0
