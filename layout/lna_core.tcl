@@ -1583,6 +1583,18 @@ proc lna_core {} {
         pin $net metal3 [expr {$xl - $width / 2.0}] [expr {$ym - $width / 2.0}] [expr {$xl + $width / 2.0}] [expr {$ym + $width / 2.0}]
     }
 
+    # balance trim on outp, in the channel left of its riser
+    lassign [lna_core_centre [lna_core_port xcg outp]] xs
+    set ym [expr {$stages + $channel / 2.0}]
+    set tx [expr {$xs - 12.0}]
+    device xtrim cap_cmim $tx [expr {$ym - 2.1}] w 3 l 3
+    lna_core_wire metal3 1.0 [expr {$tx + 5.5}] $ym $xs $ym
+    stack [expr {$tx + 5.0}] [expr {$ym - 0.5}] [expr {$tx + 6.0}] [expr {$ym + 0.5}] 3 6
+    rect metal6 [expr {$tx + 2.0}] [expr {$ym - 1.0}] [expr {$tx + 6.5}] [expr {$ym + 1.0}]
+    rect metal5 [expr {$tx - 3.0}] [expr {$ym - 0.5}] [expr {$tx + 0.5}] [expr {$ym + 0.5}]
+    stack [expr {$tx - 3.0}] [expr {$ym - 0.5}] [expr {$tx - 2.0}] [expr {$ym + 0.5}] 2 5
+    rect metal2 [expr {$tx - 3.0}] [expr {$ym - 0.5}] [expr {$tx - 2.0}] [expr {$stages + $channel + 1.0}]
+
     # vb1: down from the cg stage, along a metal4 track under the core, up to the replicas
     lassign [lna_core_centre [lna_core_port xcg vb1]] x y
     lassign [lna_core_centre [lna_core_port xrep vb1]] - yr
