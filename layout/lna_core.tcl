@@ -49,19 +49,6 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # cg stage
-proc cg_stage_stack {x1 y1 x2 y2 bottom top} {
-    for {set level $bottom} {$level < $top} {incr level} {
-        rect metal$level $x1 $y1 $x2 $y2
-        if {$level == 5} {
-            rect via5 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-            rect metal6 [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
-        } else {
-            rect via$level $x1 $y1 $x2 $y2
-        }
-    }
-    rect metal$top $x1 $y1 $x2 $y2
-}
-
 proc cg_stage_ptap {x1 y1 x2 y2} {
     rect psd $x1 $y1 $x2 $y2
     rect psc [expr {$x1 + 0.17}] [expr {$y1 + 0.17}] [expr {$x2 - 0.17}] [expr {$y2 - 0.17}]
@@ -146,7 +133,7 @@ proc cg_stage {} {
     rect metal1 [expr {$rr - 0.6}] 0.6 $rr $rb
     rect via1 [expr {$rr - 0.6}] 0.7 $rr 1.9
     # vg1 from the left rail over m1r
-    cg_stage_stack [expr {$mx - 1.2}] 12.5 [expr {$mx - 0.6}] 13.5 1 3
+    stack [expr {$mx - 1.2}] 12.5 [expr {$mx - 0.6}] 13.5 1 3
     rect metal3 96.3 12.5 [expr {$mx - 0.6}] 13.5
 
     # rb and reference units in one row, dummies at the ends
@@ -194,7 +181,7 @@ proc cg_stage {} {
 
     # icg to the left edge, under the capacitor bank
     rect metal2 115.8 23.8 145.0 24.4
-    cg_stage_stack 115.8 23.8 116.6 24.6 2 4
+    stack 115.8 23.8 116.6 24.6 2 4
     rect metal4 115.8 3.0 116.6 24.6
     rect via3 115.8 3.0 116.6 4.2
     rect metal3 0 3.0 116.6 4.2
@@ -234,16 +221,16 @@ proc cg_stage {} {
     # vb1 between xrf and xrg, down to its pin and up to xcb
     set bx [expr {$hx + $hpitch}]
     rect metal1 [expr {$bx + 0.02}] 26.4 [expr {$bx + $hpitch + 0.48}] [expr {$low + 0.16}]
-    cg_stage_stack [expr {$bx + 0.5}] 26.45 [expr {$bx + 1.2}] 27.15 1 4
+    stack [expr {$bx + 0.5}] 26.45 [expr {$bx + 1.2}] 27.15 1 4
     rect metal4 [expr {$bx + 0.5}] 0 [expr {$bx + 1.2}] 40.2
     rect via3 [expr {$bx + 0.5}] 0.2 [expr {$bx + 1.2}] 1.0
     pin vb1 metal3 [expr {$bx + 0.25}] 0 [expr {$bx + 1.45}] 1.2
-    cg_stage_stack 138.4 38.6 140.0 40.2 4 6
+    stack 138.4 38.6 140.0 40.2 4 6
     rect metal6 137.9 38.1 140.5 42.5
     # vg1 end of xrg, down to the m1 gate line
     set gx [expr {$hx + 3 * $hpitch}]
     rect metal1 [expr {$gx - 0.05}] 26.4 [expr {$gx + 0.55}] [expr {$low + 0.16}]
-    cg_stage_stack [expr {$gx - 0.05}] 26.45 [expr {$gx + 0.55}] 27.15 1 4
+    stack [expr {$gx - 0.05}] 26.45 [expr {$gx + 0.55}] 27.15 1 4
     rect metal4 [expr {$gx - 0.05}] 12.5 [expr {$gx + 0.55}] 27.15
     rect via3 [expr {$gx - 0.05}] 12.6 [expr {$gx + 0.55}] 13.4
 
@@ -264,7 +251,7 @@ proc cg_stage {} {
     rect via1 [expr {$tx - 0.05}] 38.2 [expr {$tx + 0.55}] 38.8
     rect metal2 136.2 38.2 [expr {$tx + 0.55}] 38.8
     rect metal2 136.2 32.8 137.8 38.8
-    cg_stage_stack 136.2 32.8 137.8 34.6 2 6
+    stack 136.2 32.8 137.8 34.6 2 6
     device xcs1 cap_cmim 124.0 26.0 w 10 l 10
     rect metal6 134.4 32.3 138.3 35.1
     rect metal5 126.0 37.2 133.0 40.9
@@ -286,10 +273,10 @@ proc cg_stage {} {
     rect metal5 1.0 35.5 95.8 36.1
     foreach x {8.0 40.0 72.0} {
         rect metal5 $x 0.5 [expr {$x + 2.0}] 4.4
-        cg_stage_stack $x 0.5 [expr {$x + 2.0}] 2.0 2 5
+        stack $x 0.5 [expr {$x + 2.0}] 2.0 2 5
     }
     rect metal6 95.0 12.0 97.9 14.0
-    cg_stage_stack 96.3 12.5 97.9 13.5 3 6
+    stack 96.3 12.5 97.9 13.5 3 6
     device xcb cap_cmim 98.0 40.9 w 25.5 l 25.5 nx 2
     rect metal6 123.9 50.0 126.1 53.0
     rect metal5 124.7 40.9 125.3 67.6
@@ -297,19 +284,6 @@ proc cg_stage {} {
 }
 
 # cs stage
-proc cs_stage_stack {x1 y1 x2 y2 bottom top} {
-    for {set level $bottom} {$level < $top} {incr level} {
-        rect metal$level $x1 $y1 $x2 $y2
-        if {$level == 5} {
-            rect via5 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-            rect metal6 [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
-        } else {
-            rect via$level $x1 $y1 $x2 $y2
-        }
-    }
-    rect metal$top $x1 $y1 $x2 $y2
-}
-
 # contacts of one stripe from the generator's middle contact to one end of the finger
 proc cs_stage_stripe {x y1 y2 side} {
     if {$side eq "low"} {
@@ -380,7 +354,7 @@ proc cs_stage {} {
     # g2 line, up to the bottom plates of cc
     rect metal1 [expr {$first - 0.55}] 5.3 26.4 5.7
     rect metal1 25.2 5.3 26.4 9.5
-    cs_stage_stack 25.2 8.0 26.4 9.5 1 5
+    stack 25.2 8.0 26.4 9.5 1 5
     rect metal5 25.2 8.0 27.2 9.5
     # cas line
     rect metal2 $first 13.6 [expr {$first + 7 * $pitch + 1.83}] 14.6
@@ -414,7 +388,7 @@ proc cs_stage {} {
     rect metal1 [expr {[lindex $cx 0] + 0.15}] [expr {$cy + 0.07}] [expr {$right + 0.85}] [expr {$cy + 0.23}]
     rect metal1 [expr {[lindex $cx 0] + 0.15}] $ctop [expr {$right + 0.85}] [expr {$ctop + 0.16}]
     rect metal1 [expr {$right + 0.25}] [expr {$cy + 0.07}] [expr {$right + 0.85}] [expr {$ctop + 0.16}]
-    cs_stage_stack [expr {$right + 0.25}] 27.0 [expr {$right + 0.85}] 27.6 1 3
+    stack [expr {$right + 0.25}] 27.0 [expr {$right + 0.85}] 27.6 1 3
     rect metal3 [expr {$right + 0.25}] 27.0 [expr {$right + 0.85}] 61.0
     # outn
     rect metal2 [lindex $cx 0] 39.0 [expr {$right}] 41.0
@@ -425,14 +399,14 @@ proc cs_stage {} {
     rect psd 8.2 15.0 8.8 38.5
     rect psc 8.37 15.17 8.63 38.33
     rect metal1 8.2 15.0 8.8 38.5
-    cs_stage_stack 8.2 15.0 8.8 15.6 1 4
+    stack 8.2 15.0 8.8 15.6 1 4
     rect metal4 8.2 0.5 8.8 15.6
-    cs_stage_stack 8.2 0.5 8.8 2.0 2 4
+    stack 8.2 0.5 8.8 2.0 2 4
 
     # rfin to the top plates of cc
     pin rfin metal3 0 3.2 1.2 5.2
     rect metal3 0 3.2 26.4 4.4
-    cs_stage_stack 24.8 3.2 26.4 5.2 3 6
+    stack 24.8 3.2 26.4 5.2 3 6
     rect metal6 24.3 2.7 28.8 7.0
 
     # cc, the two columns of bottom plates joined by one short link away from the top plate joins
@@ -444,10 +418,10 @@ proc cs_stage {} {
     # xrh from vctl to g2
     device xrh rhigh 84.0 8.0 w 0.5 l 10 bar 0 vias 0 guard 0
     rect metal1 83.95 7.4 84.55 8.23
-    cs_stage_stack 83.95 7.4 84.55 8.0 1 5
+    stack 83.95 7.4 84.55 8.0 1 5
     rect metal5 81.5 7.4 84.55 8.0
     rect metal1 83.95 18.63 84.55 19.4
-    cs_stage_stack 83.95 18.8 84.55 19.4 1 3
+    stack 83.95 18.8 84.55 19.4 1 3
     rect metal3 83.95 18.8 $width 19.8
     pin vctl metal3 [expr {$width - 1.2}] 18.8 $width 19.8
 
@@ -455,10 +429,10 @@ proc cs_stage {} {
     device xcv cap_cmim 85.0 40.0 w 18 l 18
     rect metal3 [expr {$right + 0.25}] 60.0 $width 61.0
     pin vb2 metal3 [expr {$width - 1.2}] 60.0 $width 61.0
-    cs_stage_stack 90.0 60.0 91.6 61.0 3 6
+    stack 90.0 60.0 91.6 61.0 3 6
     rect metal6 89.5 57.0 92.1 61.5
     rect metal5 97.0 0.5 99.0 40.0
-    cs_stage_stack 97.0 0.5 99.0 2.0 2 5
+    stack 97.0 0.5 99.0 2.0 2 5
 }
 
 # triode load
@@ -1508,15 +1482,9 @@ proc lna_core_wire {layer width x1 y1 x2 y2} {
         [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
 }
 
-# vias from metal level low to level high over a square around x y
-proc lna_core_via {low high x y {size 1.0}} {
-    set half [expr {$size / 2.0}]
-    for {set level $low} {$level <= $high} {incr level} {
-        rect metal$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
-    for {set level $low} {$level < $high} {incr level} {
-        rect via$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    }
+# a one-um via stack around x y
+proc lna_core_via {low high x y} {
+    stack [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}] $low $high
 }
 
 proc lna_core_centre {rect} {
