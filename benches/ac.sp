@@ -4,6 +4,7 @@ maglessbalun ac
 .include benches/harness.inc
 xdut vdd 0 rfin outp outn maglessbalun
 vsrc src 0 dc 0 ac 1
+.include benches/live_bias.inc
 .include benches/live_op.inc
 
 .control

@@ -4,9 +4,9 @@ maglessbalun whole LNA from a supply ramp with a 4 GHz tone
 .include benches/harness.inc
 xdut vdd 0 rfin outp outn maglessbalun
 
-* tone of -40 dBm available, switched on at 20 us once the bias has settled,
+* tone of -40 dBm available, switched on at 30 us once the bias has settled,
 * then 20 cycles to settle and 40 cycles measured
-.param frf=4g tone=20u settle=20 cycles=40
+.param frf=4g tone=30u settle=20 cycles=40
 .param emf={sqrt(8*50*1e-7)}
 .param tstart={tone + settle/frf} tstop={tstart + cycles/frf}
 .csparam frf={frf} tone={tone} emf={emf} tstart={tstart} tstop={tstop}

@@ -6,8 +6,7 @@ xdut vdd 0 rfin outp outn maglessbalun
 vsrc src 0 dc 0
 
 * live bias point, which only the reference can reach from a held supply
-.nodeset v(xdut.xbias.pb)={vdd-0.34} v(xdut.xbias.pc)={vdd-0.42} v(xdut.xbias.nb)=0.3
-.nodeset v(xdut.xbias.nc)=0.45 v(xdut.xbias.st)=0.01
+.include benches/live_bias.inc
 
 .control
 save vdd i(vdd) xdut.xbias.pb
