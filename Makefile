@@ -29,8 +29,10 @@ diag:
 	  signoff sim $(CONFIG) diag bias load --corner $$corner --schematic --samples 0 || exit 1; \
 	done
 
-plots:
+plots: layout
 	$(PYTHON) scripts/plots.py
+	$(PYTHON) scripts/plots.py --schematic
+	$(PYTHON) scripts/layout_png.py build/gds/lna_core.gds lna_core doc/plots/layout.png
 
 # the drawn core, with each block a cell of its own
 layout:

@@ -472,3 +472,100 @@ Noise bench and diagnostic bench
 - The diag bench's first contribution tables left the noiseless port's share
   out of the total, so the shares summed to 129 percent at the differential
   output. The source's share is now added to the total.
+
+Drawn core
+----------
+
+The core is drawn by ``layout/lna_core.tcl`` from the kit's Magic device
+generators. Figures in this part come from the extracted core (lna_core from
+the layout, C only, bias_gm from its schematic) unless the schematic is named.
+"Scratch run" here means the extracted netlist with chosen capacitors taken
+out or added, simulated through a scratch configuration, not committed.
+
+Capacitors larger than the generator draws
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's Magic generator clamps cap_cmim at 30 um a side, so the seven caps
+above that (the M1 gate's 8 pF, Cc, the vb1 filter cap, the servo's gate-line
+cap and the replica OTA's three) became arrays of two to eight equal units of
+25.3 to 30 um, in the schematic as well, so that LVS matches them unit for
+unit. The total areas agree within 1.4 percent. At tt the schematic's ac,
+noise, psrr and loop figures moved by at most 0.01 dB and 0.1 deg
+(``signoff sim`` of each bench, ``--samples 0``, before and after).
+
+Resistors that Magic does not write whole
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Magic writes rppd and rhigh without EXTBlock, and rhigh without nSD, so
+  LVS finds no resistor. ``layout/resistor_layers.py`` adds both over each
+  resistor's body and heads, grown by 0.18 um, and closes the gaps under the
+  0.31 um EXTBlock space between the bars of one generator call (EXTB.b).
+- The generator's snake resistors failed Rhi.a, Rhi.f and EXTB.c at their
+  bends. Long resistors are straight units in series, joined in metal.
+- The first whole-core GDS held no resistor for LVS, although each block's
+  GDS, written first in the same Magic session, held them. The second write
+  left pSD out of resistor cells that the first had already written. The
+  script now writes one GDS, the core, in which each block is a cell for its
+  own checks.
+
+Balance after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first extracted core (ac bench, ``--samples 0``, four corners) gave an
+imbalance of -0.89, -0.83, -1.20 and -0.33 dB and a phase of 186.7, 191.1,
+190.9 and 185.0 deg at tt, ss_hot, ss_cold and ff_cold, against -0.30, -0.40,
+-0.28 and +0.25 dB and 183.4 to 187.2 deg on the schematic. S11 went from
+-11.6 dB at worst to -9.9 dB at ss_cold. The extraction put 54.7 fF between
+rfin and outp and 89 fF between outn and the cascode node: M1 and M2c had
+their source and drain stripes interleaved, each with Metal2 stacked over its
+Metal1, facing each other along the whole finger. In scratch runs at ss_cold,
+taking out the rfin-outp coupling alone moved the imbalance from -1.20 to
++0.46 dB, and taking out the outn-cas coupling alone moved the phase by 3 deg.
+
+M1, M2 and M2c were redrawn with Metal1 only on their stripes, contacts on
+the three fifths of each stripe nearest its own bus (source stripes at one
+end, drain stripes at the other, so the two nets face each other over one
+fifth of the finger), and no bus over a stripe of the other net. rfin-outp
+fell to 5.2 fF, outn-cas to 8.6 fF and the M2 gate net from 77 to 58 fF
+(block extractions). The shorter contacts add some source and drain
+resistance, which the C-only extraction does not show; it is estimated under
+1 ohm at M1's source. Full-length contacts on Metal1 alone left 20 fF of
+rfin-outp.
+
+The balance then read +0.16, +0.17, +0.11 and +0.63 dB, and the phase 190.3
+deg at ss_hot. Both move together with a capacitance on outp alone: 20 fF
+there moved the imbalance by -0.45 dB and the phase by -3.3 deg at ss_hot
+and ff_cold alike (scratch runs). A 16 fF MIM (3 um square, ``xtrim`` in
+lna_core, drawn in the channel beside outp's riser) centres the corners: the
+scratch sweep gave -0.17, -0.19, -0.37 and +0.37 dB and 181.9 to 187.7 deg.
+Its cost is 0.2 dB of gain at 4.8 GHz.
+
+Putting the extracted totals back into the schematic as wire loads to vss
+(rfin 45 fF, outp and outn 64 fF, the M1 and M2 gates 56 and 58 fF, a scratch
+run) gave 12.2 dB of gain and -1.25 dB of imbalance at ss_cold, far from the
+extracted core's 14.0 dB and -0.42 dB: the extracted devices carry the drawn
+junction areas and are simulated finger by finger. The schematic keeps its
+pre-layout estimates, and the two sets of figures stand side by side in the
+README.
+
+Benches on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- At ff_cold, mismatch sample 10, the operating point settled in the dead
+  state of the bias (outputs at 0 V), 1.16 V from where the supply ramp ends,
+  and the live-point check voided the ac and psrr runs. Every bench that
+  takes an operating point now starts it from the live bias point
+  (``benches/live_bias.inc``, the nodesets that the start-up bench already
+  used), and the check still compares it with the ramp.
+- The function bench's outputs still moved 5.7 mV in the 5 us before the tone
+  at ss_cold, where the replica loop settles slower on the extracted core. The
+  tone now starts at 30 us instead of 20 us.
+
+Own rule measurement
+~~~~~~~~~~~~~~~~~~~~
+
+The first cut of ``layout/rules.py`` reported 0.185 um of Metal1 beside a
+0.6 um pad in the replica's mirror, where the pad's own run was 0.6 um: it
+counted the run of the whole edge that the pad shares with a thin line. It
+now counts only the part of the edge that is the wide line's side, and a
+test places a short and a long pad on a thin line beside a neighbour.

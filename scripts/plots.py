@@ -39,8 +39,8 @@ def read_wrdata(path, names):
     return frequency, {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
 
 
-def run_sweep(corner):
-    command = ["signoff", "sim", CONFIG, "sweep", "--corner", corner, "--samples", "0"]
+def run_sweep(corner, schematic=False):
+    command = ["signoff", "sim", CONFIG, "sweep", "--corner", corner, "--samples", "0"] + ["--schematic"] * schematic
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or "sweep_points" not in result.stdout:
         raise SweepError(f"{' '.join(command)} failed:\n{result.stdout}{result.stderr}")
@@ -52,7 +52,7 @@ def run_sweep(corner):
     return frequency, {**ac, **noise}
 
 
-def plot(curves, output):
+def plot(curves, output, view):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -73,7 +73,7 @@ def plot(curves, output):
         axis.grid(True, linewidth=0.3)
     axes[0].legend(fontsize=8)
     axes[2].set_xlabel("frequency (GHz)")
-    axes[0].set_title("maglessbalun, schematic, sweep bench", fontsize=9)
+    axes[0].set_title(f"maglessbalun, {view}, sweep bench", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
 
@@ -81,14 +81,18 @@ def plot(curves, output):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", nargs="+", default=["tt", "ss_hot", "ss_cold", "ff_cold"])
-    parser.add_argument("--output", default="doc/plots/band_schematic.png")
+    parser.add_argument("--schematic", action="store_true", help="the schematic core instead of the extracted one")
+    parser.add_argument("--output")
     arguments = parser.parse_args(argv)
+    view = "schematic" if arguments.schematic else "extracted core"
+    output = arguments.output or f"doc/plots/band_{'schematic' if arguments.schematic else 'extracted'}.png"
     try:
-        curves = {corner: run_sweep(corner) for corner in arguments.corners}
+        curves = {corner: run_sweep(corner, arguments.schematic) for corner in arguments.corners}
     except SweepError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
-    plot(curves, arguments.output)
+    plot(curves, output, view)
+    arguments.output = output
     print(f"wrote {arguments.output}")
     return 0
 
