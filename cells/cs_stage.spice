@@ -6,7 +6,7 @@ xcc_3 rfin g2 cap_cmim w=26u l=26u
 xcc_4 rfin g2 cap_cmim w=26u l=26u
 xrh vctl g2 vss rhigh w=0.5u l=10u b=0 ; about 30 kohm, puts the cc corner near 1.3 MHz
 
-* M2 in eight instances, each with its own gate strap, to divide the gate resistance of the rf model
+* M2 in eight instances, each gate contacted at both ends of its fingers and strapped in metal, to divide the gate resistance of the rf model
 xm2_1 cas g2 vss vss sg13_lv_nmos w=19u l=0.13u ng=3 rfmode=1
 xm2_2 cas g2 vss vss sg13_lv_nmos w=19u l=0.13u ng=3 rfmode=1
 xm2_3 cas g2 vss vss sg13_lv_nmos w=19u l=0.13u ng=3 rfmode=1
