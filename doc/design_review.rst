@@ -6,8 +6,9 @@ drawn (DR1 to DR10), and the second plan after the first circuit had been
 measured (DR11 to DR15, B1 and B2). The first review was worked by hand from
 the kit's model files. The last column names the bench or run that covers each
 finding. A row marked open is also listed in ``signoff/pending``. Figures are
-from the schematic and name their run; ``signoff run`` means the whole run of
-``signoff/maglessbalun.toml`` on the cells of this tree.
+from the extracted core unless the schematic is named, and name their run;
+``signoff run`` means the whole run of ``signoff/maglessbalun.toml`` on this
+tree, with lna_core from its layout and bias_gm from its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +28,7 @@ from the schematic and name their run; ``signoff run`` means the whole run of
      - Confirmed. The loads are the largest term at every corner (46 percent
        of the differential noise at tt, diag bench). Every lever of the plan
        was spent, and four attempts are recorded in ``doc/failures.rst``. NF
-       is 6.61, 7.32, 5.94 and 6.23 dB at tt, ss_hot, ss_cold and ff_cold (``signoff run``). The same core with rppd loads of the same incremental
+       is 6.24, 6.97, 5.53 and 5.85 dB at tt, ss_hot, ss_cold and ff_cold (``signoff run``). The same core with rppd loads of the same incremental
        resistance (scratch run) gives 4.77 dB at tt and 5.38 dB at ss_hot.
        Open, with the analysis in the README.
      - ``nf`` at every corner, the diag bench's contribution tables
@@ -38,8 +39,8 @@ from the schematic and name their run; ``signoff run`` means the whole run of
      - fatal
      - The cascode gate has its own bias vb2, partly decoupled to vdd
        (0.55 pF), so that vb2's ripple lowers OUTN's supply gain to OUTP's,
-       and the M1 gate filter holds 8 pF. The worst of 20 samples is 27.1,
-       27.6, 29.5 and 29.3 dB at tt, ss_hot, ss_cold and ff_cold
+       and the M1 gate filter holds 8 pF. The worst of 20 samples is 30.1,
+       32.0, 30.4 and 33.1 dB at tt, ss_hot, ss_cold and ff_cold
        (``signoff run``). Closed.
      - ``psrr``, 20 mismatch samples at every corner
    * - DR3
@@ -48,8 +49,10 @@ from the schematic and name their run; ``signoff run`` means the whole run of
      - serious
      - OUTP keeps the longer output time constant (its pole near 3.3 GHz
        against OUTN's near 6.8 GHz at tt), which takes back the lag of the
-       cascode node. The phase is 182.0 to 187.2 deg at the four corners and
-       180.9 to 189.1 deg over 80 mismatch samples (``signoff run``). Closed.
+       cascode node. The phase is 181.6 to 187.4 deg at the four corners
+       (``signoff run``). Over 80 mismatch samples it spans 179.9 to 190.8
+       deg, one sample outside (ss_hot sample 16). Open under mismatch; see
+       ``doc/failures.rst``.
      - ``phase`` at every corner
    * - DR4
      - The balance rule left out gmb1, the Cc divider and the output
@@ -57,8 +60,9 @@ from the schematic and name their run; ``signoff run`` means the whole run of
      - serious
      - M2 and M2c were sized from four-corner runs for equal output amplitudes
        at 4 GHz, with M1 at M2's length, and the replica loop sets only the
-       current ratio. The nominal imbalance is -0.30 to +0.25 dB over the
-       corners (``signoff run``). Closed; see DR11.
+       current ratio. A 16 fF trim on outp centres the extracted core. The
+       nominal imbalance is -0.42 to +0.33 dB over the corners (``signoff
+       run``). Closed; see DR11.
      - ``imbalance`` at every corner
    * - DR5
      - Triode loads turn main-to-replica current mismatch into gain imbalance,
@@ -68,7 +72,7 @@ from the schematic and name their run; ``signoff run`` means the whole run of
        Rinc/Rdc of about 1.6 by the servo, and every array built of repeated
        instances, because the kit's mismatch model draws one length error for
        each instance. A scratch attribution (mismatch switched off group by
-       group with the kit's ``mm_ok``) guided it. The imbalance spans -0.98 to +1.04 dB over 80 samples, with one sample outside (ff_cold sample 10, ``signoff run``), and the attribution at tt fell from 0.45 to 0.28 dB of sigma. Open.
+       group with the kit's ``mm_ok``) guided it. The imbalance spans -1.04 to +1.02 dB over 80 samples, with two samples outside (ss_cold sample 16 and ff_cold, ``signoff run``), and the attribution at tt (schematic) fell from 0.45 to 0.28 dB of sigma. Open.
      - ``imbalance_mismatch`` and ``phase_mismatch``, 20 samples at every
        corner, and the samples of ``psrr``
    * - DR6
@@ -77,10 +81,11 @@ from the schematic and name their run; ``signoff run`` means the whole run of
        saturation.
      - serious
      - Rb is 173 ohm, M1 is 0.13 um long, and the icg output's cascode is
-       regulated. vb1 is 0.85 V at ss_hot, and the gain there is 14.8 dB
-       (``signoff run``). The crossing of ss with bcs passives at 125 C keeps
-       its gain and match but misses the phase by 0.2 deg, see
-       ``doc/crossings.rst``. Open for that crossing.
+       regulated. vb1 is 0.85 V at ss_hot (diag bench, schematic), and the
+       gain there is 15.3 dB (``signoff run``). The crossing of ss with bcs
+       passives at 125 C keeps its gain and match but misses the phase by
+       2.5 deg on the extracted core, see ``doc/crossings.rst``. Open for
+       that crossing.
      - ``function``, ``nf`` and ``s11`` at ss_hot, and the crossing runs
    * - DR7
      - The start-up bench can pass with a broken start-up circuit, when PMOS
@@ -97,7 +102,7 @@ from the schematic and name their run; ``signoff run`` means the whole run of
        Rinc/Rdc of 1.75, and a 0.3 V drop needs more overdrive than ss_cold
        allows).
      - minor
-     - One operating point, held by the servo. The diag bench reads Rinc/Rdc
+     - One operating point, held by the servo. The diag bench (schematic) reads Rinc/Rdc
        of 1.67, 1.80, 1.76 and 1.56 for R1 at tt, ss_hot, ss_cold and ff_cold. At ss_hot the gate line reaches vss, so the ratio
        there is set by the overdrive, not the servo.
      - the diag bench, Rinc and Rdc from a 20 uA DC step at every corner
@@ -117,10 +122,13 @@ from the schematic and name their run; ``signoff run`` means the whole run of
        at rfin (0.1 pF moves S11 from -10.5 to -8.7 dB) or a lost 0.2 dB of
        noise margin would pass CI.
      - serious
-     - The configuration of the drawn core will carry the nf, gain, s11,
-       imbalance, phase, psrr and loop_pm rows at the specification's limits
-       on the extracted core. Not built yet, because there is no layout.
-     - pending, ``lna_core`` configuration
+     - lna_core is drawn and is a leaf of ``signoff/maglessbalun.toml``
+       with its layout, so every row of that configuration (nf, gain, s11,
+       imbalance, phase, psrr, loop_pm, start-up, function and the mismatch
+       rows) runs on the extracted core at every corner; rfin carries 45 fF
+       there and S11 is -10.16 dB at worst. Closed.
+     - every row of ``signoff/maglessbalun.toml``; ``core_gain`` in
+       ``signoff/lna_core.toml``
    * - R2
      - The ss_hot noise budget assumed a 0.4 V load drop that 1.08 V cannot
        give at VSD/Vov of 0.5, and the imbalance row has no mismatch samples,
@@ -143,7 +151,7 @@ from the schematic and name their run; ``signoff run`` means the whole run of
      - fatal
      - M1 now has the same length as M2 (0.13 um), so both devices move alike
        over temperature and process, and the balance is set by M2's width and
-       by M2c's width, which also sets OUTN's pole. The nominal imbalance is -0.30, -0.40, -0.28 and +0.25 dB and the phase 183.4, 187.2, 186.1 and 182.0 deg at tt, ss_hot, ss_cold and ff_cold (``signoff run``). Closed.
+       by M2c's width, which also sets OUTN's pole. The nominal imbalance is -0.21, -0.23, -0.42 and +0.33 dB and the phase 183.1, 187.4, 184.6 and 181.6 deg at tt, ss_hot, ss_cold and ff_cold (``signoff run``). Closed.
      - ``imbalance`` and ``phase`` at every corner, nominal and 20 samples
    * - DR12
      - The five-transistor OTAs cannot reach their output levels: the servo
@@ -152,21 +160,21 @@ from the schematic and name their run; ``signoff run`` means the whole run of
      - fatal
      - The servo is a two-stage amplifier whose NMOS sink reaches vss. The
        replica OTA has a thick-oxide pair and takes loopa from a compensated
-       rhigh divider. The tails keep 131 mV or more of VDS - Vdsat at every corner (diag bench), the replica OTA's tail +17 mV at ss_hot and 0.972 V (scratch run), and the loops keep 66.3 deg or more (``signoff run``). Closed.
+       rhigh divider. The tails keep 131 mV or more of VDS - Vdsat at every corner (diag bench), the replica OTA's tail +17 mV at ss_hot and 0.972 V (scratch run), and the loops keep 63.9 deg or more (``signoff run``). Closed.
      - ``loop_pm`` (both loops), the diag bench's tail margins
    * - DR13
      - The CG stack does not fit at ss_hot and at 0.92 vdd, where the
        startup_time row asks the currents to be settled.
      - serious
      - No cascode on M1; Rb lowered to 173 ohm and M1 shortened, so vb1 is
-       0.85 V at ss_hot against 0.98 V before. startup_time is 4.5, 33.1, 13.0 and 11.0 us, with a line sensitivity of 0.40 at ss_hot (``signoff run``), where the servo's gate line is at vss and M1's drain conductance moves I1; a lower vb1 would cost 0.3 dB of NF. Open at ss_hot.
+       0.85 V at ss_hot against 0.98 V before. startup_time is 4.5, 33.2, 13.3 and 11.0 us, with a line sensitivity of 0.40 at ss_hot (``signoff run``), where the servo's gate line is at vss and M1's drain conductance moves I1; a lower vb1 would cost 0.3 dB of NF. Open at ss_hot.
      - ``startup_time`` and the startup bench's line sensitivity, and the
        crossing runs
    * - DR14
      - Replica and load mismatch break the imbalance rows (sigma 0.95 dB at
        tt in the first circuit, about 0.45 dB needed).
      - serious
-     - As DR5. imbalance_mismatch spans -0.98 to +1.04 dB, one sample of 80 outside, and phase_mismatch 180.9 to 189.1 deg (``signoff run``). Open at ff_cold.
+     - As DR5. imbalance_mismatch spans -1.04 to +1.02 dB, two samples of 80 outside, and phase_mismatch 179.9 to 190.8 deg, one outside (``signoff run``). Open at ss_cold, ff_cold and ss_hot.
      - ``imbalance_mismatch`` and ``phase_mismatch``, 20 samples at every
        corner
    * - DR15
@@ -174,10 +182,10 @@ from the schematic and name their run; ``signoff run`` means the whole run of
        break LVS.
      - serious
      - The servo breaks at srva-srvb like loopa-loopb, and the loop bench
-       prints each loop's margin with the other closed. The replica loop keeps 85.7 to 88.3 deg and the servo 66.3 to 92.7 deg at the four corners (``signoff run``). The
-       wire loads move to a schematic-only include when the core is drawn.
-       Open for the extracted core.
-     - ``loop_pm`` at every corner; the drawn core's LVS, not yet run
+       prints each loop's margin with the other closed. On the extracted core the replica loop keeps 85.1 to 87.5 deg and the servo 63.9 to 91.8 deg at the four corners (``signoff run``). The
+       wire loads moved to ``cells/lna_core_wired.spice``, which only
+       schematic runs use, and LVS matches the drawn core. Closed.
+     - ``loop_pm`` at every corner; the lvs check of ``signoff/lna_core.toml``
    * - B1
      - The noise bench's source resistor was at 317 K, because ngspice 45
        reads an instance temperature about 27 K high for noise, so every NF
@@ -194,5 +202,5 @@ from the schematic and name their run; ``signoff run`` means the whole run of
      - Row benches probe ports and labelled nets only. Operating points,
        Rinc and Rdc and the contribution tables are in the diag bench, which
        no row uses.
-     - the rows of ``signoff/maglessbalun.toml``; on the extracted core once
-       it is drawn
+     - the rows of ``signoff/maglessbalun.toml``, which run on the
+       extracted core

@@ -569,3 +569,33 @@ The first cut of ``layout/rules.py`` reported 0.185 um of Metal1 beside a
 counted the run of the whole edge that the pad shares with a thin line. It
 now counts only the part of the edge that is the wide line's side, and a
 test places a short and a long pad on a thin line beside a neighbour.
+
+Balance and phase under mismatch, extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the trim, the whole ``signoff run`` on the extracted core gives a
+nominal imbalance of -0.21, -0.23, -0.42 and +0.33 dB and a phase of 183.1,
+187.4, 184.6 and 181.6 deg at tt, ss_hot, ss_cold and ff_cold. Over the 20
+fixed-seed samples of each corner the imbalance reaches -1.04 dB (ss_cold,
+sample 16) and +1.02 dB (ff_cold), and the phase 190.8 deg (ss_hot, sample
+16): two samples of 80 outside the imbalance limit and one outside the phase
+limit, which the schematic had held. Attempts on the phase (scratch runs on
+the extracted netlist, 20 samples at every corner):
+
+1. The trim as drawn, 16 fF: phase 179.9 to 190.8 deg, imbalance -1.04 to
+   +1.02 dB (the ``signoff run`` above).
+2. 4 fF more on outp: phase up to 190.2 deg, still one sample out, and the
+   imbalance down to -1.17 dB with four samples out. Every capacitance on the
+   output side (on outp, on outn, from rfin to either output) moves the phase
+   and the imbalance along nearly one line, about 7 deg for each dB, so the
+   trim trades one row for the other.
+3. The cascode node moves the phase nearly alone (20 fF to vss there moved
+   ss_hot by +0.8 deg and the imbalance by +0.04 dB). Taking every wiring
+   capacitance of that node out of the extracted netlist, which no layout
+   could do, moved the nominal phase at ss_hot from 187.4 to 186.5 deg; one
+   sample run at ss_cold (sample 18) then settled its operating point away
+   from the supply ramp's, so that set gave no figure. The node's capacitance
+   is mostly M2c's own gate-source and junction capacitance (85 um2 of
+   junction), which the balance of the output poles fixes.
+
+Both rows stay open in ``signoff/pending`` with these figures.

@@ -306,7 +306,7 @@ proc cs_stage {} {
     rect metal1 1.0 0.6 25.0 1.9
     rect via1 1.0 0.6 25.0 1.9
 
-    # m2: eight instances in a row, each with its own gate strap, a dummy at each end
+    # m2 eight instances in a row, a dummy at each end, every gate row strapped in metal
     set finger 6.333
     set ny 6.0
     set first 3.11
