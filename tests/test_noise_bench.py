@@ -26,6 +26,9 @@ def run_noise_bench(tmp_path, loss_db, celsius, cells=PAD):
     for line in bench.splitlines():
         if line.startswith(".include cells/"):
             continue
+        # the pad has no bias core for the live-bias guess to name
+        if line.startswith(".include benches/live_bias.inc"):
+            continue
         if line.startswith(".include benches/"):
             line = ".include " + str(ROOT / line.split()[1])
         lines.append(line)

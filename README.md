@@ -81,9 +81,9 @@ The picture is drawn by `scripts/layout_png.py` (`make plots`).
   groups beside them, sensea and senseb at the middle); outp and outn leave
   it mirrored about its centre, straight down to the stage drains; the servo
   in rows below and beside it.
-- replica_loop (216 by 196 um, right): the CS replica's 24 fingers and the CG
-  replica's 12 fingers in rows with end dummies, over their cascode and Rb
-  replica; the OTA pair as 16 units in ABBA and BAAB rows and its mirror in
+- replica_loop (216 by 196 um, right): the CS replica's 24 fingers in a row
+  with end dummies under its cascode, and the CG replica's 12 fingers in a row
+  with end dummies over the Rb replica; the OTA pair as 16 units in ABBA and BAAB rows and its mirror in
   ABBA; the two 480 kohm divider strings as 20 interleaved straight rhigh bars;
   the loop's caps in a 3 by 6 array.
 
