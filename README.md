@@ -295,7 +295,8 @@ on 8 cores on the extracted core (4 corners, 160 mismatch runs and the fault
 rerun of the start-up bench, which alone takes about 7 minutes there), against
 5 min 42 s on the schematic before the core was drawn; `signoff run
 signoff/lna_core.toml` took 32 s. The start-up bench's slow ramp holds its
-step at 50 ns. TIMING_OF_CI
+step at 50 ns. The whole of `.ci/run` on a clean clone, with an empty HOME,
+took 25 min 20 s on 8 cores (commit d00c378).
 
 ## Verification
 
