@@ -40,6 +40,38 @@ proc stack {x1 y1 x2 y2 bottom top} {
     rect metal$top $x1 $y1 $x2 $y2
 }
 
+# contacts of one source or drain stripe, from the generator's middle contact
+# to the finger's low or high end
+proc stripe {x y1 y2 side} {
+    if {$side eq "low"} {
+        rect ndc [expr {$x + 0.07}] $y1 [expr {$x + 0.23}] [expr {$y2 - 0.18}]
+    } else {
+        rect ndc [expr {$x + 0.07}] [expr {$y1 + 0.18}] [expr {$x + 0.23}] $y2
+    }
+    rect metal1 [expr {$x + 0.02}] $y1 [expr {$x + 0.28}] $y2
+}
+
+# source and drain stripes of a device drawn with diffcov 20: every other stripe
+# contacted on the three fifths nearest its own bus and tabbed to it in metal2, so
+# that the stripes of the two nets face each other only over the middle fifth
+proc stripes {x y finger count high_first low_bus high_bus} {
+    for {set i 0} {$i < $count} {incr i} {
+        set left [expr {$x + 0.51 * $i}]
+        set centre [expr {$left + 0.15}]
+        if {($i % 2 == 0) == $high_first} {
+            set start [expr {round(($y + 0.6 * $finger + 0.355) / 0.005) * 0.005}]
+            stripe $left $start [expr {$y + $finger + 0.3}] high
+            rect via1 [expr {$centre - 0.1}] [expr {$y + $finger + 0.05}] [expr {$centre + 0.1}] [expr {$y + $finger + 0.25}]
+            rect metal2 [expr {$centre - 0.13}] [expr {$y + $finger}] [expr {$centre + 0.13}] $high_bus
+        } else {
+            set end [expr {round(($y + 0.4 * $finger + 0.385) / 0.005) * 0.005}]
+            stripe $left [expr {$y + 0.44}] $end low
+            rect via1 [expr {$centre - 0.1}] [expr {$y + 0.49}] [expr {$centre + 0.1}] [expr {$y + 0.69}]
+            rect metal2 [expr {$centre - 0.13}] $low_bus [expr {$centre + 0.13}] [expr {$y + 0.74}]
+        }
+    }
+}
+
 # a labelled port, kept in ::pins for the routes of the level above
 proc pin {name layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
@@ -53,16 +85,6 @@ proc cg_stage_ptap {x1 y1 x2 y2} {
     rect psd $x1 $y1 $x2 $y2
     rect psc [expr {$x1 + 0.17}] [expr {$y1 + 0.17}] [expr {$x2 - 0.17}] [expr {$y2 - 0.17}]
     rect metal1 $x1 $y1 $x2 $y2
-}
-
-# contacts of one stripe from the generator's middle contact to one end of the finger
-proc cg_stage_stripe {x y1 y2 side} {
-    if {$side eq "low"} {
-        rect ndc [expr {$x + 0.07}] $y1 [expr {$x + 0.23}] [expr {$y2 - 0.18}]
-    } else {
-        rect ndc [expr {$x + 0.07}] [expr {$y1 + 0.18}] [expr {$x + 0.23}] $y2
-    }
-    rect metal1 [expr {$x + 0.02}] $y1 [expr {$x + 0.28}] $y2
 }
 
 proc cg_stage {} {
@@ -96,18 +118,7 @@ proc cg_stage {} {
     # source stripes contacted on the lower three fifths and out at the bottom to rfin,
     # drain stripes on the upper three fifths and out at the top to outp. the stripes of
     # the two nets then face each other only over the middle fifth.
-    for {set stripe 0} {$stripe <= 12} {incr stripe} {
-        set centre [expr {$mx + 0.15 + 0.51 * $stripe}]
-        if {$stripe % 2 == 0} {
-            cg_stage_stripe [expr {$mx + 0.51 * $stripe}] [expr {$my + 0.44}] [expr {$my + 4.985}] low
-            rect via1 [expr {$centre - 0.1}] [expr {$my + 0.49}] [expr {$centre + 0.1}] [expr {$my + 0.69}]
-            rect metal2 [expr {$centre - 0.13}] [expr {$my - 1.8}] [expr {$centre + 0.13}] [expr {$my + 0.74}]
-        } else {
-            cg_stage_stripe [expr {$mx + 0.51 * $stripe}] [expr {$my + 7.255}] [expr {$my + 11.8}] high
-            rect via1 [expr {$centre - 0.1}] [expr {$my + 11.55}] [expr {$centre + 0.1}] [expr {$my + 11.75}]
-            rect metal2 [expr {$centre - 0.13}] [expr {$my + 11.5}] [expr {$centre + 0.13}] [expr {$my + 14.0}]
-        }
-    }
+    stripes $mx $my 11.5 13 0 [expr {$my - 1.8}] [expr {$my + 14.0}]
     rect metal2 [expr {$px + 2.7}] 3.2 $width 5.2
     rect metal2 [expr {$mx - 0.2}] [expr {$my + 14.0}] 155.5 [expr {$my + 16.0}]
     # outp riser and rfin pin
@@ -284,16 +295,6 @@ proc cg_stage {} {
 }
 
 # cs stage
-# contacts of one stripe from the generator's middle contact to one end of the finger
-proc cs_stage_stripe {x y1 y2 side} {
-    if {$side eq "low"} {
-        rect ndc [expr {$x + 0.07}] $y1 [expr {$x + 0.23}] [expr {$y2 - 0.18}]
-    } else {
-        rect ndc [expr {$x + 0.07}] [expr {$y1 + 0.18}] [expr {$x + 0.23}] $y2
-    }
-    rect metal1 [expr {$x + 0.02}] $y1 [expr {$x + 0.28}] $y2
-}
-
 proc cs_stage {} {
     load cs_stage
     set width 106.0
@@ -338,18 +339,7 @@ proc cs_stage {} {
         }
         # drain stripes contacted on the upper three fifths and out at the top to cas,
         # source stripes on the lower three fifths and out at the bottom to vss
-        foreach stripe {0 1 2 3} {
-            set centre [expr {$x + 0.15 + 0.51 * $stripe}]
-            if {$stripe % 2 == 0} {
-                cs_stage_stripe [expr {$x + 0.51 * $stripe}] [expr {$ny + 4.155}] [expr {$ny + $finger + 0.3}] high
-                rect via1 [expr {$centre - 0.1}] [expr {$ny + $finger + 0.05}] [expr {$centre + 0.1}] [expr {$ny + $finger + 0.25}]
-                rect metal2 [expr {$centre - 0.13}] [expr {$ny + $finger}] [expr {$centre + 0.13}] 14.6
-            } else {
-                cs_stage_stripe [expr {$x + 0.51 * $stripe}] [expr {$ny + 0.44}] [expr {$ny + 2.915}] low
-                rect via1 [expr {$centre - 0.1}] [expr {$ny + 0.49}] [expr {$centre + 0.1}] [expr {$ny + 0.69}]
-                rect metal2 [expr {$centre - 0.13}] 2.0 [expr {$centre + 0.13}] [expr {$ny + 0.74}]
-            }
-        }
+        stripes $x $ny $finger 4 1 2.0 14.6
     }
     # g2 line, up to the bottom plates of cc
     rect metal1 [expr {$first - 0.55}] 5.3 26.4 5.7
@@ -370,18 +360,7 @@ proc cs_stage {} {
         # source stripes on the lower three fifths and leave at the bottom, so that the
         # stripes of outn and cas face each other only over the middle fifth.
         device $name sg13_lv_nmos $x $cy w $cfinger l 0.13 nf 5 guard 0 conn_gates 1 viagate 0 viasrc 0 viadrn 0 diffcov 20
-        foreach stripe {0 1 2 3 4 5} {
-            set centre [expr {$x + 0.15 + 0.51 * $stripe}]
-            if {$stripe % 2 == 0} {
-                cs_stage_stripe [expr {$x + 0.51 * $stripe}] [expr {$cy + 13.555}] [expr {$cy + $cfinger + 0.3}] high
-                rect via1 [expr {$centre - 0.1}] [expr {$cy + $cfinger + 0.05}] [expr {$centre + 0.1}] [expr {$cy + $cfinger + 0.25}]
-                rect metal2 [expr {$centre - 0.13}] [expr {$cy + $cfinger}] [expr {$centre + 0.13}] 39.0
-            } else {
-                cs_stage_stripe [expr {$x + 0.51 * $stripe}] [expr {$cy + 0.44}] [expr {$cy + 9.185}] low
-                rect via1 [expr {$centre - 0.1}] [expr {$cy + 0.49}] [expr {$centre + 0.1}] [expr {$cy + 0.69}]
-                rect metal2 [expr {$centre - 0.13}] 14.0 [expr {$centre + 0.13}] [expr {$cy + 0.74}]
-            }
-        }
+        stripes $x $cy $cfinger 6 1 14.0 39.0
     }
     # vb2 straps joined on the right
     set right [expr {[lindex $cx 1] + 2.85}]
