@@ -22,6 +22,7 @@ def mend(layout):
     extblock = layout.layer(*EXTBLOCK)
     nsd = layout.layer(*NSD)
     grow = int(round(GROW_UM / layout.dbu))
+    close = int(round(EXTBLOCK_SPACE_UM / 2 / layout.dbu))
     mended = 0
     for cell in layout.each_cell():
         kind = cell.name.split("_")[0]
@@ -33,7 +34,6 @@ def mend(layout):
         if body.is_empty():
             raise ValueError(f"resistor cell {cell.name} has no poly")
         # gaps under the EXTBlock space rule are closed, as between the bars of one generator call
-        close = int(round(EXTBLOCK_SPACE_UM / 2 / layout.dbu))
         body = body.merged().sized(grow).sized(close).sized(-close)
         cell.shapes(extblock).insert(body)
         if kind == "rhigh":
