@@ -119,8 +119,10 @@ trim, a device.
 ## Results
 
 Each cell gives the extracted core first and the schematic second. The
-extracted figures come from one `signoff run signoff/maglessbalun.toml` on
-the tree of this commit: lna_core from its layout (C only), bias_gm from its
+extracted figures come from the `signoff run signoff/maglessbalun.toml` of
+`.ci/run` at 96e1a07 (the same figures as its run at d00c378; the commits
+between tidy the layout script and leave the extracted netlist the same, byte
+for byte): lna_core from its layout (C only), bias_gm from its
 schematic, so signoff's own table labels every row "on the schematic". The
 schematic figures come from `signoff sim signoff/maglessbalun.toml ac noise
 psrr loop startup function --schematic` on the same tree, with the estimated
@@ -296,7 +298,8 @@ rerun of the start-up bench, which alone takes about 7 minutes there), against
 5 min 42 s on the schematic before the core was drawn; `signoff run
 signoff/lna_core.toml` took 32 s. The start-up bench's slow ramp holds its
 step at 50 ns. The whole of `.ci/run` on a clean clone, with an empty HOME,
-took 25 min 20 s on 8 cores (commit d00c378).
+took 24 min 4 s on 8 cores (commit 96e1a07); `signoff/lna_core.toml` ends
+SIGNOFF PASS there and `signoff/maglessbalun.toml` SIGNOFF OPEN.
 
 ## Verification
 
