@@ -8,35 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
+from wrdata import WrdataError as SweepError, read_wrdata
+
 CONFIG = "signoff/maglessbalun.toml"
 AC_COLUMNS = ("gain_db", "s11_db", "imbalance_db", "phase_deg")
-
-
-class SweepError(Exception):
-    pass
-
-
-def read_wrdata(path, names):
-    """Read an ngspice wrdata file holding one (frequency, value) pair per vector."""
-    path = Path(path)
-    if not path.is_file():
-        raise SweepError(f"{path}: missing")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise SweepError(f"{path}: unreadable ({error})") from None
-    if table.shape[0] < 2 or table.shape[1] != 2 * len(names):
-        raise SweepError(f"{path}: expected {2 * len(names)} columns and two rows at least, "
-                         f"found {table.shape[1]} columns and {table.shape[0]} rows")
-    if not np.all(np.isfinite(table)):
-        raise SweepError(f"{path}: a value is not finite")
-    frequency = table[:, 0]
-    for index in range(1, len(names)):
-        if not np.array_equal(table[:, 2 * index], frequency):
-            raise SweepError(f"{path}: the frequency columns disagree")
-    if np.any(np.diff(frequency) <= 0):
-        raise SweepError(f"{path}: the frequency does not rise")
-    return frequency, {name: table[:, 2 * index + 1] for index, name in enumerate(names)}
 
 
 def run_sweep(corner, schematic=False):
