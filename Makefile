@@ -1,9 +1,9 @@
 CONFIG := signoff/maglessbalun.toml
-BENCHES := ac noise psrr loop startup function
+BENCHES := ac noise psrr loop startup function model
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: setup tt test signoff diag plots layout rules
+.PHONY: setup tt test signoff diag plots layout rules model
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -44,3 +44,8 @@ layout:
 # latch-up tie distance and wide-metal spacing on the drawn core
 rules:
 	$(PYTHON) layout/rules.py build/gds/lna_core.gds lna_core
+
+# the compiled model, for use outside the benches
+model:
+	mkdir -p build/model
+	openvaf model/maglessbalun.va -o build/model/maglessbalun.osdi

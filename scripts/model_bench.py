@@ -25,13 +25,13 @@ PORTS = ("icg", "ild", "iota", "iserv")
 # tones 400 MHz apart about 4 GHz, -30 dBm available each; 5 ns holds whole cycles of all four
 TONES = modelfit.tone_frequencies(3.8e9, 4.2e9)
 TONE_EMF = np.sqrt(8 * 50 * 1e-6)
-WINDOW = {"start": 2e-9, "stop": 7e-9, "step": 2e-12, "saved": 1.98e-9}
+WINDOW = {"start": 2e-9, "stop": 7e-9, "step": 4e-12, "saved": 1.98e-9}
 TONE_VALUES = {"emf": TONE_EMF, "first": TONES["first"], "second": TONES["second"], **WINDOW}
 MIDBAND = 4e9
 BAND = (3.1e9, 4.8e9)
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-ERROR_LINE = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted|no such vector", re.IGNORECASE)
+ERROR_LINE = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted|no such (vector|plot)|is not available", re.IGNORECASE)
 
 
 class BenchError(Exception):

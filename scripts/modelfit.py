@@ -112,6 +112,10 @@ def fit_path(frequency, transconductance):
     result = least_squares(residual, np.array(start) / scale,
                            bounds=([-np.inf, -np.inf, 0], [np.inf, np.inf, np.inf]))
     params = dict(zip(("g", "tz", "tau"), result.x * scale))
+
+    # a pole beyond 1 THz is no pole of this circuit
+    if params["tau"] < 1.6e-13:
+        params["tau"] = 0.0
     error = np.abs(path_response(params, frequency) - measured) / np.abs(measured)
     return params, float(np.max(error))
 
