@@ -1,9 +1,10 @@
 CONFIG := signoff/maglessbalun.toml
 BENCHES := ac noise psrr loop startup function model
 PYTHON ?= python3
+space := $(subst ,, )
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: setup tt test signoff diag plots layout rules model
+.PHONY: setup tt test signoff diag plots layout rules model results datasheet
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -49,3 +50,17 @@ rules:
 model:
 	mkdir -p build/model
 	openvaf model/maglessbalun.va -o build/model/maglessbalun.osdi
+
+# the datasheet's tables, from the extracted run of make signoff and the schematic runs
+SCHEMATIC_BENCHES := ac noise psrr loop startup function model
+results:
+	-signoff sim $(CONFIG) $(SCHEMATIC_BENCHES) --schematic
+	-signoff sim signoff/lna_core.toml core --schematic
+	$(PYTHON) scripts/datasheet.py \
+	  --extracted build/signoff/maglessbalun/spec/values.csv build/signoff/lna_core/spec/values.csv \
+	  --schematic build/signoff/maglessbalun.sim.$(subst $(space),+,$(SCHEMATIC_BENCHES))/spec/values.csv \
+	    build/signoff/lna_core.sim.core/spec/values.csv
+
+datasheet:
+	mkdir -p build/doc
+	$(PYTHON) -m docutils --halt=warning doc/datasheet.rst build/doc/datasheet.html

@@ -599,3 +599,45 @@ the extracted netlist, 20 samples at every corner):
    junction), which the balance of the output poles fixes.
 
 Both rows stay open in ``signoff/pending`` with these figures.
+
+Model
+-----
+
+Figures in this part come from the model bench (``signoff sim
+signoff/maglessbalun.toml model``) on the extracted core, at the corner
+named.
+
+Cubic at the input of each path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first fit put each path's cubic on its transconductance, ahead of the
+output pole. Fitted to the two-tone run of the core block at tt, the cubic
+came out complex, at 110 to 148 deg, so a real coefficient could not hold both
+the size and the phase of the third-order products. Referred to each output's
+own swing, the same products gave a coefficient at 158 to 178 deg, nearly
+real: the distortion comes mostly from the triode loads, which see the output
+swing. The model puts the cubic on the output loads.
+
+Second operating point of the softening load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loads' cubic came out negative at every corner (the load's conductance
+falls with the swing, k3 of -0.025 A/V^3 on OUTP at tt). Written as
+i = v / r + k3 v^3, such a load carries no current again at
+v = +/-(-1 / (r k3))^(1/2), 0.42 V from the operating point at tt, and
+ngspice's operating point of the model settled there: OUTP at 0.568 V
+against 0.983 V, and a model gain of 10.99 dB against the transistors'
+15.50 dB (gain_error_db -4.50 at tt). A softening load is now written as
+(v / r) (1 + 2 b v^2) / (1 + 3 b v^2) with b = -k3 r, which has the same
+cubic and keeps its conductance between 2/3 and 1 of 1/r, so it has one
+operating point. The gain error became -0.09 dB at tt.
+
+Planted slip with no figure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first slip tried for the model's fault crossed ild and iserv at the
+core. At tt, ss_cold and ff_cold the whole circuit's operating point then
+lay 23 to 57 mV from where a 40 us supply ramp ends, so the live-point check
+stopped the bench with no figure, and signoff counts a crash as no catch.
+The fault crosses icg and ild instead, which gives a gain error of +6.9 to
++9.4 dB at the four corners (the circuit's gain falls to 5.2 to 9.2 dB).

@@ -127,7 +127,9 @@ def fit_core(run, bias):
         if not np.array_equal(other, frequency):
             raise BenchError("the block runs have different frequencies")
 
-    params = {"idd": point["idd_core"] + bias["idd_bias"], "vin": point["v_rfin"]}
+    # the bias currents flow from vdd in both runs, so they are counted once
+    idd = point["idd_core"] + bias["idd_bias"] - sum(bias[port] for port in PORTS)
+    params = {"idd": idd, "vin": point["v_rfin"]}
     errors = {}
 
     admittance, errors["input"] = modelfit.fit_admittance(frequency, forward["yin"])

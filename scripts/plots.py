@@ -32,22 +32,23 @@ def plot(curves, output, view):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(3, 1, figsize=(5.5, 7.0), sharex=True)
+    figure, axes = plt.subplots(5, 1, figsize=(5.5, 10.0), sharex=True)
+    panels = (("gain_db", (13,), "rfin to OUTP - OUTN (dB)"), ("s11_db", (-9,), "S11 (dB)"),
+              ("nf_db", (4.5,), "noise figure (dB)"), ("imbalance_db", (-1, 1), "imbalance (dB)"),
+              ("phase_deg", (170, 190), "phase OUTP to OUTN (deg)"))
     for corner, (frequency, values) in curves.items():
         gigahertz = frequency / 1e9
-        axes[0].plot(gigahertz, values["gain_db"], label=corner)
-        axes[1].plot(gigahertz, values["s11_db"], label=corner)
-        axes[2].plot(gigahertz, values["nf_db"], label=corner)
+        for axis, (name, _, _) in zip(axes, panels):
+            axis.plot(gigahertz, values[name], label=corner)
 
-    limits = (("gain_db", 13, "rfin to OUTP - OUTN (dB)"), ("s11_db", -9, "S11 (dB)"),
-              ("nf_db", 4.5, "noise figure (dB)"))
-    for axis, (_, limit, label) in zip(axes, limits):
+    for axis, (_, limits, label) in zip(axes, panels):
         axis.axvspan(3.1, 4.8, color="0.92")
-        axis.axhline(limit, color="0.4", linestyle="--", linewidth=0.8)
+        for limit in limits:
+            axis.axhline(limit, color="0.4", linestyle="--", linewidth=0.8)
         axis.set_ylabel(label)
         axis.grid(True, linewidth=0.3)
     axes[0].legend(fontsize=8)
-    axes[2].set_xlabel("frequency (GHz)")
+    axes[-1].set_xlabel("frequency (GHz)")
     axes[0].set_title(f"maglessbalun, {view}, sweep bench", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
