@@ -1,9 +1,11 @@
 CONFIG := signoff/maglessbalun.toml
 BENCHES := ac noise psrr loop startup function
+CORNERS := tt ss_hot ss_cold ff_cold
+MODEL_RUNS := build/signoff/maglessbalun.sim.model/spec/model
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: setup tt test signoff diag plots layout rules
+.PHONY: setup tt test signoff diag plots records layout rules
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -33,6 +35,15 @@ plots: layout
 	$(PYTHON) scripts/plots.py
 	$(PYTHON) scripts/plots.py --schematic
 	$(PYTHON) scripts/layout_png.py build/gds/lna_core.gds lna_core doc/plots/layout.png
+
+# the model fitted at every corner, its cards, and its records and plots
+records: layout
+	signoff sim $(CONFIG) model --corner $(shell echo $(CORNERS) | tr ' ' ,) -j 2
+	mkdir -p model/params
+	for corner in $(CORNERS); do \
+	  cp $(MODEL_RUNS)/$$corner/maglessbalun_$$corner.inc model/params/$$corner.inc || exit 1; \
+	done
+	$(PYTHON) scripts/records.py --corners $(CORNERS) --runs $(MODEL_RUNS)
 
 # the drawn core, with each block a cell of its own
 layout:

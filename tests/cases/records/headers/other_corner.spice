@@ -1,0 +1,3 @@
+* ss_hot
+.temp 125
+.param vdd=1.08
