@@ -74,4 +74,5 @@ results:
 
 datasheet:
 	mkdir -p build/doc
+	cp -r doc/plots build/doc/
 	$(PYTHON) -m docutils --halt=warning doc/datasheet.rst build/doc/datasheet.html

@@ -266,9 +266,17 @@ that bias_gm gave. The input admittance, output impedances and path gains
 come from AC runs from 0.5 to 10 GHz, the noise from .noise, and each load's
 cubic from a two-tone transient at 3.8 and 4.2 GHz. The bench then compares
 the model's gain at 4 GHz with that of the whole circuit, and prints the
-model's IIP3 from the same two tones. The model is for small signals up to
-about -15 dBm per tone, and has no supply rejection, start-up or bias
-dynamics.
+model's IIP3 from the same two tones. The cubic is fitted at -30 dBm per
+tone. A softening load is a pure cubic only for small swings, so the model's
+intercept moves with level, from -6.3 dBm at -40 dBm to -0.3 dBm at -15 dBm
+per tone at tt (two-tone record). The model has no supply rejection, start-up
+or bias dynamics.
+
+The model bench's block runs leave out the top cell, which only joins the
+core to its bias. A slip there moves the whole circuit away from the model:
+the planted fault that crosses the icg and ild lines at the core takes the
+circuit's gain to 5 to 9 dB while the model keeps its own, and model_gain
+fails at every corner.
 
 Instantiation
 -------------

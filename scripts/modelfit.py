@@ -57,7 +57,10 @@ def fit_admittance(frequency, measured):
         error = (admittance(unpack(logs), frequency) - measured) / np.abs(measured)
         return np.concatenate([error.real, error.imag])
 
-    result = least_squares(residual, start, method="lm")
+    # bounds keep the search among physical values, where the exponentials cannot overflow
+    lower = np.log([1.0, 1e-16, 1.0, 1e-16])
+    upper = np.log([1e5, 1e-10, 1e6, 1e-10])
+    result = least_squares(residual, np.clip(start, lower + 1e-9, upper - 1e-9), bounds=(lower, upper))
     params = unpack(result.x)
     error = np.abs(admittance(params, frequency) - measured) / np.abs(measured)
     return params, float(np.max(error))

@@ -390,7 +390,7 @@ def plot_band(path, bands, cards, source):
             axis.axhline(limit, color="0.4", linestyle="--", linewidth=0.8)
         axis.set_ylabel(label, fontsize=8)
         axis.tick_params(labelsize=7)
-    axes[1].legend(fontsize=7, ncol=2, loc="lower right")
+    axes[0].legend(fontsize=7, ncol=2, loc="upper right")
     axes[-1].set_xlabel("frequency (GHz)", fontsize=8)
     axes[0].set_title(f"maglessbalun model, band sweep\n{source}", fontsize=8)
     save(figure, path, cards)

@@ -28,8 +28,10 @@ Every block is a hand-written SPICE subcircuit of kit devices. lna_core (the
 two stages, the loads with their servo, and the replica loop) is drawn by one
 Magic script from the kit's device generators, and every row of the
 specification is judged on its extracted netlist; bias_gm stays a schematic.
-Each figure below says whether it comes from the extracted core or the
-schematic. The Verilog-A model is not built yet.
+A Verilog-A model, fitted at each corner to block runs of the extracted core,
+carries the band and two-tone records. Each figure below says whether it comes
+from the extracted core, the schematic or the model. The datasheet,
+`doc/datasheet.rst`, gives every row at every corner from all three.
 
 ## Blocks
 
@@ -146,7 +148,7 @@ fixed-seed mismatch samples at each corner.
 | startup_level | 0.95 to 1.05 | 1.000 / 1.000 | 1.000 / 1.000 | 1.002 / 1.001 | 1.000 / 1.000 | met |
 | imbalance, 20 samples (dB) | -1 to 1 | -0.97 to +0.39 / -1.27 to +0.21 | -0.71 to +0.18 / -1.24 to -0.12 | -1.04 to +0.19 / -1.16 to +0.16 | -0.56 to +1.02 / -0.66 to +0.94 | open (2 of 80 outside) |
 | phase, 20 samples (deg) | 170 to 190 | 181.1 to 186.4 / 179.3 to 183.1 | 185.6 to 190.8 / 182.7 to 186.9 | 182.0 to 187.8 / 181.1 to 186.0 | 179.9 to 184.4 / 178.7 to 181.6 | open (1 of 80 outside) |
-| model_gain (dB) | -1 to 1 | | | | | not built |
+| model_gain (dB) | -1 to 1 | -0.09 | -0.08 | -0.09 | -0.08 | met |
 | core_gain, `signoff/lna_core.toml` (dB) | at least 13 | 15.49 / 15.31 | 16.16 / 15.96 | 15.06 / 15.04 | 14.34 / 14.15 | met |
 
 core_gain comes from `signoff run signoff/lna_core.toml` (extracted) and
@@ -156,8 +158,11 @@ schematic holds no wire loads, since LVS reads it.
 The replica loop and the servo are each probed with the other closed. On the
 extracted core their margins are 85.4 and 68.7 deg at tt, 85.5 and 91.8 deg at
 ss_hot, 87.5 and 68.1 deg at ss_cold, and 85.1 and 63.9 deg at ff_cold (loop
-bench, same run). The stretch rows are missed: nf_typ is 6.24 dB against
-3 dB, and iip3 waits for the model. Every open row, with its reason, is
+bench, same run). Of the stretch rows, nf_typ is missed at 6.24 dB against
+3 dB, and iip3, from the model, is met at -5.4, -2.7, -6.9 and -6.6 dBm.
+model_gain and iip3 come from the model bench of the same kind of run, on
+this tree (see the Model section); the model gain is judged against the
+extracted whole circuit. Every open row, with its reason, is
 listed in `signoff/pending`.
 
 What moved after extraction, and how it was mended, is in
@@ -264,6 +269,55 @@ kit's RF model and the balance condition hold up. The row stays open in
 `signoff/pending` with its best figure, after the attempts recorded in
 `doc/failures.rst`.
 
+## Model
+
+`model/maglessbalun.va`, compiled by OpenVAF, has the block's ports and reads
+as its equations: the input admittance (rin and cin with a series rser-cser
+branch), each path's transconductance with a pole on an internal RC node and
+a zero, each output's load resistance and capacitance about its DC level
+below vdd with a cubic term, an input-referred noise voltage (flat, rising as
+f^2 and falling as 1/f^2) and the supply current. A softening load is written
+so that it keeps one operating point.
+
+The model bench (`scripts/model_bench.py`, a command bench of
+`signoff/maglessbalun.toml` listing lna_core and bias_gm) fits it at each
+corner from two block runs: bias_gm alone, held at the core's bias port
+voltages, and lna_core alone (extracted), fed by ideal sources at the
+currents and vb2 that bias_gm gave. AC runs from 0.5 to 10 GHz give the input
+admittance, the output impedances and the path gains, .noise the noise, and a
+two-tone transient at 3.8 and 4.2 GHz (-30 dBm each) the cubic of each
+load. The bench then simulates the whole circuit and the compiled model in
+the harness of the row benches and prints `gain_error_db` (the model's gain
+at 4 GHz less the circuit's) and `iip3_dbm` (the model's intercept from the
+same two tones). The fit code (`scripts/modelfit.py`) and the bench's deck
+runner have known-answer and bad-input tests (`tests/test_modelfit.py`,
+`tests/test_model_bench.py`), and the compiled model is checked against its
+own equations on a card of round values.
+
+On the extracted core (`signoff run`, this tree) the model's gain is 0.08 to
+0.09 dB below the whole circuit's at every corner, and its IIP3 is -5.4 dBm
+at tt (-2.7 to -6.9 dBm over the corners). The core block's own two-tone run,
+with the outputs unloaded, gives -6.2 dBm at tt. The model bench takes about
+a minute a corner.
+
+The planted fault `tests/faults/bias_lines_crossed.patch` crosses icg and ild
+where the top cell connects the core. Neither block run contains the top
+cell, so the model keeps its gain while the whole circuit's falls to 5 to
+9 dB, and model_gain must fail; signoff's faults check confirms it at every
+corner.
+
+`make records` fits the model at the four corners, keeps the cards in
+`model/params/` and runs `scripts/records.py`, which simulates the model alone
+(with the mixer loads) and writes `records/band_C.csv` (gain, S11, NF,
+imbalance and phase from 0.5 to 10 GHz), `records/maglessbalun_C.s3p` (the
+three-port S-parameters at 50 ohm, by scikit-rf) and `records/two_tone_C.csv`
+(IIP3 at 4 GHz against tone spacing from 10 to 400 MHz and level from -40 to
+-15 dBm), and the plots `doc/plots/model_band.png` and
+`doc/plots/model_two_tone.png`. These files are generated and committed with
+their generator. The intercept moves with level, from -6.3 dBm at -40 dBm to
+-0.3 dBm at -15 dBm per tone at tt, because the softening load is a cubic only
+for small swings; the row's figure is the one at -30 dBm.
+
 ## Set-up and use
 
 The project needs these tools on the machine:
@@ -274,8 +328,9 @@ The project needs these tools on the machine:
 - ngspice 45 with the OSDI models of the IHP SG13G2 kit under `$PDK_ROOT`.
 - Magic 8.3 with the kit's technology and device generators, netgen and
   KLayout (signoff runs the kit's DRC deck in KLayout).
+- OpenVAF, which compiles the Verilog-A model.
 - Python 3.11 with the packages in `requirements.txt` (the KLayout module
-  among them).
+  and scikit-rf among them).
 
 On a fresh machine, one command runs the main job (the drawn core's GDS, then
 every bench of the LNA at tt on the extracted core, and the core bench), and
@@ -288,7 +343,12 @@ one passes the tests:
 wide-metal spacing on it, `make signoff` runs the whole sign-off of every
 corner and mismatch set, `make diag` the diag, bias and load benches at the
 four corners on the schematic, and `make plots` draws the band plots and the
-layout picture. `.ci/run` installs what it uses, runs the tests, builds the
+layout picture. `make model` compiles the model to
+`build/model/maglessbalun.osdi`, `make records` writes the model's records,
+`make results` writes the datasheet's tables (`doc/results.rst` and
+`doc/mismatch.rst`, by `scripts/datasheet.py`) from the extracted run of `make
+signoff` and schematic runs that it starts, and `make datasheet` builds
+`build/doc/datasheet.html` with docutils. `.ci/run` installs what it uses, runs the tests, builds the
 layout, runs the rule measurement and `signoff run` on each configuration in
 `signoff/`, and prints `signoff/pending`.
 
@@ -316,6 +376,7 @@ SIGNOFF PASS there and `signoff/maglessbalun.toml` SIGNOFF OPEN.
 | bias | .tran of bias_gm alone with stand-in loads | the bias currents, their headroom and line sensitivity (no row) |
 | load | triode_load with stand-in stages | the held ratio, starts from either rail and from a slow ramp (no row) |
 | sweep | .ac and .noise from 1 to 10 GHz | the curves of `make plots` |
+| model | command bench: block runs of bias_gm and lna_core (op, .ac, .noise, two-tone .tran), the fit, the whole circuit's .ac, and the compiled model's .ac, .noise and two-tone .tran | gain_error_db, iip3_dbm, and the fit errors, gains, noise figures and intercepts behind them |
 
 Every bench of the whole LNA includes `benches/harness.inc` around its own DUT
 line (maglessbalun, or lna_core with bias_gm in the loop and core benches):
@@ -349,7 +410,9 @@ The project's own rows `imbalance_mismatch` and `phase_mismatch` in
 `signoff/maglessbalun.toml` judge the imbalance and phase of 20 fixed-seed
 mismatch samples at every corner, as the psrr row does. The planted fault
 `tests/faults/no_startup.patch` disconnects the start-up injector and must
-fail the startup_level row, which signoff's faults check confirms.
+fail the startup_level row, and `tests/faults/bias_lines_crossed.patch`
+crosses two bias lines in the top cell and must fail model_gain; signoff's
+faults check confirms both.
 
 The drawn core's checks: DRC and LVS by `signoff run
 signoff/lna_core.toml`, with the planted layout fault
