@@ -154,3 +154,12 @@ def test_intercept_takes_the_worse_product_in_either_order(products):
 def test_intercept_with_a_missing_product_fails():
     with pytest.raises(modelfit.FitError):
         modelfit.intercept_dbm(-30.0, (1.0, 1.0), (0.0, 0.01))
+
+
+def test_admittance_without_a_series_branch_stays_physical():
+    # a capacitance that rises a little over the band has no series branch to fit
+    omega = 2 * np.pi * FREQUENCY
+    measured = 1 / 46.0 + 1j * omega * 0.3e-12 * (1 + 0.02 * FREQUENCY / 10e9)
+    params, error = modelfit.fit_admittance(FREQUENCY, measured)
+    assert error < 0.01
+    assert all(np.isfinite(value) and value > 0 for value in params.values())
