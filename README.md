@@ -122,12 +122,11 @@ trim, a device.
 
 Each cell gives the extracted core first and the schematic second. The
 extracted figures come from the `signoff run signoff/maglessbalun.toml` of
-`.ci/run` at 96e1a07 (the same figures as its run at d00c378; the commits
-between tidy the layout script and leave the extracted netlist the same, byte
-for byte): lna_core from its layout (C only), bias_gm from its
+`.ci/run` at 3ad90ef (every figure equal to that of `make signoff` on the same
+tree): lna_core from its layout (C only), bias_gm from its
 schematic, so signoff's own table labels every row "on the schematic". The
 schematic figures come from `signoff sim signoff/maglessbalun.toml ac noise
-psrr loop startup function --schematic` on the same tree, with the estimated
+psrr loop startup function model --schematic` (`make results`) on the same tree, with the estimated
 wire loads of `cells/lna_core_wired.spice`. The corners are tt (1.2 V, 27 C),
 ss_hot (1.08 V, 125 C, passives wcs), ss_cold (1.08 V, -40 C, wcs) and
 ff_cold (1.32 V, -40 C, bcs). A row with samples gives the worst of 20
@@ -160,9 +159,9 @@ extracted core their margins are 85.4 and 68.7 deg at tt, 85.5 and 91.8 deg at
 ss_hot, 87.5 and 68.1 deg at ss_cold, and 85.1 and 63.9 deg at ff_cold (loop
 bench, same run). Of the stretch rows, nf_typ is missed at 6.24 dB against
 3 dB, and iip3, from the model, is met at -5.4, -2.7, -6.9 and -6.6 dBm.
-model_gain and iip3 come from the model bench of the same kind of run, on
-this tree (see the Model section); the model gain is judged against the
-extracted whole circuit. Every open row, with its reason, is
+model_gain and iip3 are figures of the model bench in the same run (see the
+Model section); the model is fitted to and judged against the extracted
+circuit. Every open row, with its reason, is
 listed in `signoff/pending`.
 
 What moved after extraction, and how it was mended, is in
@@ -352,14 +351,16 @@ signoff` and schematic runs that it starts, and `make datasheet` builds
 layout, runs the rule measurement and `signoff run` on each configuration in
 `signoff/`, and prints `signoff/pending`.
 
-A whole `signoff run signoff/maglessbalun.toml` took 24 min 6 s of wall time
-on 8 cores on the extracted core (4 corners, 160 mismatch runs and the fault
-rerun of the start-up bench, which alone takes about 7 minutes there), against
-5 min 42 s on the schematic before the core was drawn; `signoff run
-signoff/lna_core.toml` took 32 s. The start-up bench's slow ramp holds its
-step at 50 ns. The whole of `.ci/run` on a clean clone, with an empty HOME,
-took 24 min 4 s on 8 cores (commit 96e1a07); `signoff/lna_core.toml` ends
-SIGNOFF PASS there and `signoff/maglessbalun.toml` SIGNOFF OPEN.
+A whole `make signoff` on this tree took 25 min 39 s of wall time on 8 cores
+on the extracted core: 4 corners, 160 mismatch runs, the model bench at four
+corners, and the fault reruns of the start-up and model benches (444 s
+together), then `signoff/lna_core.toml` in under a minute. Before the core
+was drawn, the schematic run took 5 min 42 s. The start-up bench's slow ramp
+holds its step at 50 ns. The whole of `.ci/run` on a clean clone, with an
+empty HOME, took 31 min 28 s on 8 cores (commit 3ad90ef), about 1.5 minutes
+over the 30 minutes aimed at; the model bench and its fault rerun added about
+7 minutes to the previous 24 min 4 s. `signoff/lna_core.toml` ends SIGNOFF
+PASS there and `signoff/maglessbalun.toml` SIGNOFF OPEN.
 
 ## Verification
 
