@@ -8,7 +8,7 @@ vsup vdd 0 pwl(0 0 1u {vdd} {tstep} {vdd} {tstep+1u} {0.9*vdd})
 vlim vlim 0 pwl(0 0 1u {vdd} {tstep} {vdd} {tstep+1u} {0.9*vdd})
 
 * bias with the loads its outputs see in the core
-xdut vdd 0 icg ild iota iserv vb2 bias_gm
+xdut vdd 0 icg ild iota iserv vb2 rega rega bias_gm
 vmcg icg cga 0
 xcg cga cga cgs 0 sg13_lv_nmos w=10u l=0.2u ng=2
 xcgr cgs 0 0 rppd w=0.4u l=4.3u b=0
@@ -20,7 +20,7 @@ vmsv iserv srva 0
 xsv srva srva 0 0 sg13_lv_nmos w=4u l=1u
 
 * bias with its outputs held at their limits, 0.15 V below the supply
-xlim vlim 0 icgl ildl iotal iservl vb2l bias_gm
+xlim vlim 0 icgl ildl iotal iservl vb2l regal regal bias_gm
 vlsv iservl 0 0.6
 vlcg icgl 0 pwl(0 0 1u {vdd-0.15} {tstep} {vdd-0.15} {tstep+1u} {0.9*vdd-0.15})
 vlld ildl 0 pwl(0 0 1u {vdd-0.15} {tstep} {vdd-0.15} {tstep+1u} {0.9*vdd-0.15})

@@ -6,7 +6,7 @@ lna_core with the schematic bias
 
 * both loops closed in the bench, as maglessbalun closes them
 xcore vdd 0 rfin outp outn icg ild iota iserv vb2 loopa loopa srva srva lna_core
-xbias vdd 0 icg ild iota iserv vb2 bias_gm
+xbias vdd 0 icg ild iota iserv vb2 rega rega bias_gm
 vsrc src 0 dc 0 ac 1
 
 .control

@@ -27,6 +27,18 @@ foreach dev xcg.xm1.nsg13_lv_nmos xcg.xm1r.nsg13_lv_nmos xcs.xm2_1.nsg13_lv_nmos
   let margin_mv = 1000*(vds - vdsat)
   echo "margin $dev: ids $&ids_ua uA, vds $&vds V, vdsat $&vdsat V, margin $&margin_mv mV"
 end
+* servo sense currents against the load unit current
+let i1_ma = 1000*abs(@n.xdut.xcore.xcg.xm1.nsg13_lv_nmos[ids])
+let unit_ua = 1e6*abs(@n.xdut.xcore.xload.xl1.nsg13_lv_pmos[ids])
+let sensea_ua = 1e6*abs(@n.xdut.xcore.xload.xua1.nsg13_lv_pmos[ids])
+let senseb_ua = 1e6*abs(@n.xdut.xcore.xload.xub1.nsg13_lv_pmos[ids])
+let sensea_ratio = sensea_ua/unit_ua
+let senseb_ratio = senseb_ua/unit_ua
+let diode_ua = 1e6*abs(@n.xdut.xcore.xcg.xm1r.nsg13_lv_nmos[ids])
+let comp_ua = 1e6*abs(@n.xdut.xcore.xcg.xms.nsg13_lv_nmos[ids])
+let ild_ua = 1e6*abs(@n.xdut.xcore.xload.xid.nsg13_lv_nmos[ids])
+let i1_over_diode = 1000*i1_ma/diode_ua
+print i1_ma unit_ua sensea_ratio senseb_ratio diode_ua comp_ua ild_ua i1_over_diode
 let outp_v = v(outp)
 let outn_v = v(outn)
 let gate_v = v(xdut.srva)

@@ -6,7 +6,7 @@ triode_load block bench
 .param ramp=1u held=1
 vdd vdd 0 dc {vdd} pwl(0 {held*vdd} {ramp} {vdd})
 xdut vdd 0 outp outn repcg repcs ild iserv srv srv triode_load
-xbias vdd 0 icg ild iota iserv vb2 bias_gm
+xbias vdd 0 icg ild iota iserv vb2 rega rega bias_gm
 .nodeset v(xbias.pb)={vdd-0.35} v(xbias.nb)=0.32 v(xbias.nc)=0.68 v(xbias.st)=0.01
 
 * stand-in stages: icg is I1/10, sinks copy it at I1, 2.5 I1 and half of each

@@ -39,8 +39,10 @@ end
 set idd_ref = "$&final"
 
 * ramps of 1 us and 1 ms
-* the slow ramp's step is capped at 50 ns, because the load servo's start-up
-* snaps in under a microsecond part way up the ramp and a coarser step stalls there
+* the slow ramp's step is capped at 0.25 us, because the load servo's start-up
+* snaps in under a microsecond part way up the ramp and an uncapped step stalls
+* there. a 50 ns cap gave the same settling times within 0.03 us at ss_hot,
+* ss_cold and ff_cold
 alterparam held=0
 set worst_settle = 0
 set worst_ratio = 1
@@ -54,7 +56,7 @@ foreach ramp 1u 1m
     tran 10n 41u 0 20n
   else
     set tstop = 1.04e-3
-    tran 0.05u 1.04m 0 0.05u
+    tran 0.25u 1.04m 0 0.25u
   end
   let idd = -i(vdd)
   let n = length(time) - 1

@@ -25,7 +25,7 @@ xrs2 msrc vss vss rhigh w=0.5u l=20u b=0 ; about 55 kohm, sets the slope and an 
 
 * vb1 filter
 xrf icg vb1 vss rhigh w=0.5u l=20u b=0 ; about 55 kohm, with xcb a 1 MHz filter against supply ripple from the icg mirror
-xcb vb1 vss cap_cmim w=25.5u l=25.5u ; holds vb1 against the drain-gate coupling of M2c and the replicas
+xcb vb1 vss cap_cmim w=25.5u l=25.5u ; holds vb1 against the drain-gate coupling of xm1r and of the cg replicas, whose gates are on vb1
 xcb_2 vb1 vss cap_cmim w=25.5u l=25.5u
 
 * M1 gate

@@ -1,6 +1,6 @@
 * cs_stage
 .subckt cs_stage outn rfin vctl vb2 vss
-xcc rfin g2 cap_cmim w=26u l=26u ; 4 pF in four units, bottom plate on the gate side, so that little signal is lost to the M2 gate capacitance
+xcc rfin g2 cap_cmim w=26u l=26u ; 4 pF in four units, bottom plate on the gate side, so that its capacitance to the substrate loads the M2 gate and not rfin, whose capacitance sets S11
 xcc_2 rfin g2 cap_cmim w=26u l=26u
 xcc_3 rfin g2 cap_cmim w=26u l=26u
 xcc_4 rfin g2 cap_cmim w=26u l=26u

@@ -13,6 +13,4 @@ xrep vdd vss vb1 vb2 repcg repcs iota loopa loopb replica_loop
 * cascode gate
 xcvb vdd vb2 cap_cmim w=19u l=19u ; 0.55 pF to vdd, so vb2 carries about a quarter of the supply ripple and OUTN's supply gain falls to OUTP's
 
-* balance trim
-xtrim outp vss cap_cmim w=3u l=3u ; 16 fF, brings the extracted balance back to the centre of the corners
 .ends

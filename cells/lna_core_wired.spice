@@ -13,7 +13,6 @@ xcs outn rfin loopa vb2 vss cs_stage
 xload vdd vss outp outn repcg repcs ild iserv srva srvb triode_load
 xrep vdd vss vb1 vb2 repcg repcs iota loopa loopb replica_loop
 xcvb vdd vb2 cap_cmim w=19u l=19u
-xtrim outp vss cap_cmim w=3u l=3u
 
 * core nets
 xwin rfin vss cparasitic c=20f ; input pin to both stages

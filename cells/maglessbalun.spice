@@ -4,5 +4,5 @@
 
 .subckt maglessbalun vdd vss rfin outp outn
 xcore vdd vss rfin outp outn icg ild iota iserv vb2 loopa loopa srva srva lna_core
-xbias vdd vss icg ild iota iserv vb2 bias_gm
+xbias vdd vss icg ild iota iserv vb2 rega rega bias_gm
 .ends

@@ -47,10 +47,9 @@ xl2_28 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xl2_29 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xl2_30 outn srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* replica loads, twelve and thirty-two units, one unit an instance
-* the replica ratio is 2.67 against the main 2.5, so the cs stage runs 7 percent
-* above the load ratio. that recentres the balance left by the wider M2c and
-* lowers the noise figure a little
+* replica loads, twelve and thirty-one units, one unit an instance
+* the replica ratio is 2.58 against the main 2.5, so the cs stage runs 3 percent
+* above the load ratio. that centres the balance of the drawn core over the corners
 xlr1 repcg srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xlr1_2 repcg srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xlr1_3 repcg srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -94,7 +93,7 @@ xlr2_28 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xlr2_29 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xlr2_30 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xlr2_31 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xlr2_32 repcs srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xlr2_spare vdd srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; a replica slot left idle, so the array keeps its pattern
 
 * servo sense units at 0.6 and 1.4 times the load unit current
 * four instances each, because the kit draws one length error per instance
@@ -107,7 +106,7 @@ xub1 senseb srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xub2 senseb srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xub3 senseb srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xub4 senseb srvb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xid ild ild vss vss sg13_lv_nmos w=12u l=2u ng=3 ; three units; ild is set near I1/20 (I1/22 at tt)
+xid ild ild vss vss sg13_lv_nmos w=12u l=2u ng=3 ; three units; ild is a fixed share of icg, I1/21.7 at tt
 xia sinka ild vss vss sg13_lv_nmos w=48u l=2u ng=12 ; four times ild
 xib sinkb ild vss vss sg13_lv_nmos w=112u l=2u ng=28 ; four times 7/3 ild
 
@@ -117,9 +116,9 @@ xca sensea sensea sinka vss sg13_lv_nmos w=24u l=0.5u ng=12
 xcb senseb sensea sinkb vss sg13_lv_nmos w=56u l=0.5u ng=28
 
 * drop divider, tap at 5/18.3 of the drop of xub
-* the drops are held at 3.66 to 1, whose centred secant reads Rinc/Rdc = 1.41;
-* the curvature of the unit puts the tangent at the load unit current at 1.5
-* at every corner. the wide spread of the two currents keeps the mismatch
+* the drops are held at 3.66 to 1. with the sense units at 0.55 to 0.6 and
+* 1.28 to 1.38 of the load unit current, R1 sits at Rinc/Rdc of 1.56 to 1.79
+* over the corners. the wide spread of the two currents keeps the mismatch
 * of the two units a small part of the difference of their drops
 xr1 vdd d1 vss rhigh w=0.5u l=5u b=0
 xr2 d1 d2 vss rhigh w=0.5u l=5u b=0

@@ -453,11 +453,15 @@ proc triode_load_array {ax ay} {
         triode_load_rect metal1 [expr {$ax - 1.5}] $yb [expr {$right + 1.5}] [expr {$yb + 0.8}]
         for {set s 0} {$s < $slots} {incr s} {
             set group [string index $row $s]
+            # one cs replica slot left as a dummy on the gate line, for the balance
+            set spare [expr {$r == 2 && $s == 21}]
             if {!$live} {set group X}
             set x [expr {$ax + $s * $pitch}]
             set cx [expr {$x + 0.715}]
             if {$group eq "X"} {
                 set name xdummy[incr count]
+            } elseif {$spare} {
+                set name xlr2_spare
             } else {
                 set number $index($group)
                 incr index($group)
@@ -476,6 +480,8 @@ proc triode_load_array {ax ay} {
             if {$group eq "X"} {
                 triode_load_rect metal1 [expr {$cx - 0.125 - 0.26}] $yb [expr {$cx - 0.125}] $stripe
                 triode_load_rect metal1 [expr {$cx - 0.385}] [expr {$yb + 8.9}] [expr {$cx + 0.385}] [expr {$yb + 9.31}]
+            } elseif {$spare} {
+                triode_load_rect metal1 [expr {$cx - 0.125 - 0.26}] $yb [expr {$cx - 0.125}] $stripe
             } else {
                 lassign $track($group) t1 t2
                 triode_load_rect metal1 [expr {$cx - 0.385}] [expr {$yb + $t1}] [expr {$cx - 0.125}] $stripe
@@ -1529,18 +1535,6 @@ proc lna_core {} {
         lna_core_wire metal3 $width $xl $ym $xl [lindex [lna_core_port xload $net] 3]
         pin $net metal3 [expr {$xl - $width / 2.0}] [expr {$ym - $width / 2.0}] [expr {$xl + $width / 2.0}] [expr {$ym + $width / 2.0}]
     }
-
-    # balance trim on outp, in the channel left of its riser
-    lassign [lna_core_centre [lna_core_port xcg outp]] xs
-    set ym [expr {$stages + $channel / 2.0}]
-    set tx [expr {$xs - 12.0}]
-    device xtrim cap_cmim $tx [expr {$ym - 2.1}] w 3 l 3
-    lna_core_wire metal3 1.0 [expr {$tx + 5.5}] $ym $xs $ym
-    stack [expr {$tx + 5.0}] [expr {$ym - 0.5}] [expr {$tx + 6.0}] [expr {$ym + 0.5}] 3 6
-    rect metal6 [expr {$tx + 2.0}] [expr {$ym - 1.0}] [expr {$tx + 6.5}] [expr {$ym + 1.0}]
-    rect metal5 [expr {$tx - 3.0}] [expr {$ym - 0.5}] [expr {$tx + 0.5}] [expr {$ym + 0.5}]
-    stack [expr {$tx - 3.0}] [expr {$ym - 0.5}] [expr {$tx - 2.0}] [expr {$ym + 0.5}] 2 5
-    rect metal2 [expr {$tx - 3.0}] [expr {$ym - 0.5}] [expr {$tx - 2.0}] [expr {$stages + $channel + 1.0}]
 
     # vb1: down from the cg stage, along a metal4 track under the core, up to the replicas
     lassign [lna_core_centre [lna_core_port xcg vb1]] x y

@@ -1,10 +1,10 @@
 import math
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from standin import run_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 PAD = ROOT / "tests" / "cases" / "pad" / "pad.spice"
@@ -18,26 +18,8 @@ def pad_values(loss_db):
 
 def run_noise_bench(tmp_path, loss_db, celsius, cells=PAD):
     """Run benches/noise.sp as it stands, with a resistive pad in place of the LNA."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not installed")
     arm, shunt = pad_values(loss_db)
-    bench = (ROOT / "benches" / "noise.sp").read_text()
-    lines = []
-    for line in bench.splitlines():
-        if line.startswith(".include cells/"):
-            continue
-        # the pad has no bias core for the live-bias guess to name
-        if line.startswith(".include benches/live_bias.inc"):
-            continue
-        if line.startswith(".include benches/"):
-            line = ".include " + str(ROOT / line.split()[1])
-        lines.append(line)
-    title, body = lines[0], lines[1:]
-    header = [title, f".include {cells}", f".param vdd=1.2 arm={arm} shunt={shunt}", f".temp {celsius}"]
-    deck = tmp_path / "noise.sp"
-    deck.write_text("\n".join(header + body) + "\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
-                            cwd=tmp_path, timeout=120)
+    result = run_bench(tmp_path, "noise", cells, [f".param vdd=1.2 arm={arm} shunt={shunt}", f".temp {celsius}"])
     return result, FIGURE.findall(result.stdout)
 
 

@@ -2,7 +2,7 @@ maglessbalun model fit, bias_gm alone at the core's port voltages
 .include setup.inc
 .include values.inc
 vdd vdd 0 {vdd}
-xbias vdd 0 icg ild iota iserv vb2 bias_gm
+xbias vdd 0 icg ild iota iserv vb2 rega rega bias_gm
 vicg icg 0 {v_icg}
 vild ild 0 {v_ild}
 viota iota 0 {v_iota}
