@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+CORNERS = ("tt", "ss_hot", "ss_cold", "ss_hot_bcs", "ff_cold")
 BAND = (3.1e9, 4.8e9)
 MIDBAND = 4e9
 
@@ -121,7 +121,7 @@ def read_limits(paths):
 
 
 def results_table(limits, extracted, schematic, model):
-    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 30 12 10 12 12 12 12", "",
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 30 12 10 12 12 12 12 12", "",
              "   * - Row", "     - Limit", "     - From", *(f"     - {corner}" for corner in CORNERS)]
     for row, label, form, model_key in ROWS:
         if row not in limits:

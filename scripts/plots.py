@@ -56,7 +56,7 @@ def plot(curves, output, view):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corners", nargs="+", default=["tt", "ss_hot", "ss_cold", "ff_cold"])
+    parser.add_argument("--corners", nargs="+", default=["tt", "ss_hot", "ss_cold", "ss_hot_bcs", "ff_cold"])
     parser.add_argument("--schematic", action="store_true", help="the schematic core instead of the extracted one")
     parser.add_argument("--output")
     arguments = parser.parse_args(argv)

@@ -1,2 +1,2 @@
 * maglessbalun model card for corner ss_hot, fitted by scripts/model_bench.py to block runs of the extracted core
-.model maglessbalun_ss_hot maglessbalun idd=0.0130451 vin=0.30654 rin=51.7128 cin=3.26239e-13 rser=122.052 cser=2.64992e-13 gp=0.0178567 taup=7.3879e-11 tzp=8.18694e-11 rp=251.941 cp=1.71127e-13 dropp=0.296258 gn=-0.0314841 taun=6.49181e-12 tzn=-2.59592e-12 rn=136.13 cn=2.40004e-13 dropn=0.330754 nflat=6.31828e-19 nrise=5.57161e-23 nfall=6.12755e-20 k3p=-0.00955449 k3n=-0.038607
+.model maglessbalun_ss_hot maglessbalun idd=0.00983089 vin=0.235137 rin=56.2086 cin=2.30497e-13 rser=245.125 cser=1.11111e-13 gp=0.0154369 taup=9.66548e-12 tzp=7.81432e-12 rp=254.767 cp=1.62748e-13 dropp=0.2491 gn=-0.0264306 taun=7.27539e-12 tzn=-1.93268e-12 rn=133.423 cn=2.36327e-13 dropn=0.26243 nflat=8.45121e-19 nrise=2.3446e-21 nfall=3.81116e-20 k3p=-0.0142063 k3n=-0.0655101
