@@ -8,7 +8,7 @@ maglessbalun turns a single-ended 50-ohm input into a differential output for
 the mixer of a UWB ranging receiver. It uses no coil. A common-gate (CG)
 stage sets the input match and drives OUTP in phase with the input, and a
 cascoded common-source (CS) stage, AC-coupled from the input, drives OUTN in
-antiphase with about 2.7 times the CG current. The channel noise of the CG
+antiphase with about 2.6 times the CG current. The channel noise of the CG
 device reaches both outputs in phase and drops out of OUTP - OUTN. The loads
 are sg13_lv PMOS devices in triode, held by a servo where their incremental
 resistance is about 1.6 times their DC resistance. A constant-gm bias feeds
@@ -81,6 +81,11 @@ Operating conditions
      - 1.08
      - -40
      - wcs
+   * - ss_hot_bcs
+     - slow
+     - 1.08
+     - 125
+     - bcs
    * - ff_cold
      - fast
      - 1.32
@@ -98,7 +103,8 @@ Each row gives the figure from the extracted core, from the schematic (with
 the estimated wire loads of ``cells/lna_core_wired.spice``) and, where the
 model covers it, from the Verilog-A model. The extracted figures come from
 ``signoff run`` of ``signoff/maglessbalun.toml`` and ``signoff/lna_core.toml``
-on this tree; signoff's own table labels them "on the schematic" because
+on this tree, with the core's fingers regrouped into the schematic's
+instances (``make extracted``); signoff's own table labels them "on the schematic" because
 bias_gm has no layout. The schematic figures come from ``signoff sim
 signoff/maglessbalun.toml ac noise psrr loop startup function model
 --schematic`` and ``signoff sim signoff/lna_core.toml core --schematic``. The
@@ -133,32 +139,31 @@ Rows not met
      - Worst, extracted
      - Reason
    * - Noise figure, at most 4.5 dB
-     - 6.97 dB at ss_hot (6.24 dB at tt)
+     - 7.42 dB at ss_hot (6.39 dB at tt)
      - The triode loads give about half of the differential noise. The same
        core with rppd loads of the same incremental resistance gives 4.77 dB
        at tt on the schematic. See the noise analysis below.
    * - Start-up time, at most 20 us
-     - 33.2 us at ss_hot
-     - The servo's gate line sits at vss at ss_hot, so OUTP falls faster than
-       vdd over the end of the ramp and M1's drain conductance moves I1.
-       Holding I1 would cost 0.3 dB of noise figure.
+     - 36.0 us at ss_hot_bcs (19.6 us at ss_hot)
+     - The servo's gate line is clamped at vss at ss_hot_bcs, so OUTP falls
+       faster than vdd over the end of the ramp and M1's drain conductance
+       moves I1.
    * - Imbalance under mismatch, within 1 dB
-     - -1.04 dB (ss_cold) and +1.02 dB (ff_cold), 2 of 80 samples
-     - The balance spreads 0.75 dB over the nominal corners and about 0.3 dB
-       (one sigma) over the samples. Every output-side trim moves all
-       corners alike.
-   * - Phase under mismatch, 170 to 190 deg
-     - 190.8 deg at ss_hot, 1 of 80 samples
-     - Output-side capacitance moves phase and imbalance along one line, and
-       the cascode node, which moves the phase alone, is held by M2c's own
-       capacitance.
+     - -1.002 dB at ss_cold, 1 of 100 samples
+     - The nominal balance spans -0.41 to +0.36 dB over the corners, and the
+       samples add 0.3 to 0.4 dB (one sigma), so about one sample in 20 to 30
+       falls outside at ss_cold and ff_cold.
    * - Noise figure at tt, at most 3 dB (stretch)
-     - 6.24 dB
+     - 6.39 dB
      - As for the noise figure.
+   * - Supply rejection from 100 kHz to 1 GHz, at least 26 dB (stretch)
+     - 10.0 dB at ss_hot_bcs, near 0.8 MHz
+     - The loops cross over below 1 MHz, and with vb1 and vb2 held ideally
+       quiet the worst is still 20.8 dB at tt.
 
-The attempts on each row are recorded in ``doc/failures.rst``. One crossing
-of the specification's ranges outside the corner set, slow devices with bcs
-passives at 125 C, misses the phase at 192.5 deg (``doc/crossings.rst``).
+The attempts on each row are recorded in ``doc/failures.rst``. The two
+crossings of the specification's ranges outside the corner set hold every
+row that their benches measure (``doc/crossings.rst``).
 
 Curves
 ------
@@ -166,7 +171,7 @@ Curves
 .. figure:: plots/band_extracted.png
 
    Gain, S11, noise figure, imbalance and phase against frequency, extracted
-   core, four corners (sweep bench, ``make plots``).
+   core with its fingers regrouped, five corners (sweep bench, ``make plots``).
 
 .. figure:: plots/model_band.png
 
@@ -192,40 +197,41 @@ schematic (``make diag``), as each source's share of the output noise power.
      - OUTP - OUTN
    * - 50-ohm source
      - 11.5 %
-     - 11.9 %
-     - 22.8 %
+     - 11.6 %
+     - 22.5 %
    * - load R1
      - 48.0 %
-     - 0.4 %
-     - 26.8 %
+     - 0.5 %
+     - 28.8 %
    * - load R2
      - 0.0 %
-     - 38.1 %
-     - 19.6 %
+     - 39.1 %
+     - 18.4 %
    * - CS device M2
      - 0.2 %
-     - 34.0 %
-     - 17.2 %
+     - 33.6 %
+     - 15.6 %
    * - Rb
      - 3.4 %
      - 3.5 %
-     - 6.8 %
+     - 6.7 %
    * - CG device M1
-     - 36.8 %
-     - 9.8 %
-     - 5.2 %
+     - 36.7 %
+     - 9.4 %
+     - 6.6 %
    * - cascode M2c
      - 0.0 %
-     - 2.2 %
+     - 2.3 %
      - 1.4 %
 
-The CG device gives 36.8 percent of the noise at OUTP alone and 5.2 percent
-at OUTP - OUTN: its noise is suppressed by 10.7 dB relative to the signal
-(9.9 to 10.9 dB over the corners), as the residual (2 Rs / (Rs + Rb))^2
-predicts. The loads dominate what remains. A triode device makes about 3.5
-times the noise of a resistor of the same incremental resistance, and the
-match, the balance and the drop that 1.08 V allows fix the load term near its
-floor.
+The CG device gives 36.7 percent of the noise at OUTP alone and 6.6 percent
+at OUTP - OUTN: its noise is suppressed by 9.7 dB relative to the signal
+(9.1 to 9.8 dB over the corners), short of the 13 dB that the residual
+(2 Rs / (Rs + Rb))^2 and the signal's rise from OUTP to OUTP - OUTN lead one
+to expect, because the CS path lags at 4 GHz. The loads dominate what
+remains. A triode device makes about 3.5 times the noise of a resistor of the
+same incremental resistance, and the match, the balance and the drop that
+1.08 V allows fix the load term near its floor.
 
 Layout
 ------
@@ -239,7 +245,7 @@ replica and sense units form one mirrored common-centroid array, the CS
 device is eight 3-finger instances in a row with end dummies, and the replica
 OTA's pair is in ABBA rows. The project's own script measures the latch-up
 tie distance (10.8 um at worst against 20 um) and the wide-metal spaces. The
-extracted wiring loads rfin with 44.6 fF, outp with 65.6 fF and outn with
+extracted wiring loads rfin with 44.6 fF, outp with 63.9 fF and outn with
 64.1 fF.
 
 Model
@@ -268,7 +274,7 @@ cubic from a two-tone transient at 3.8 and 4.2 GHz. The bench then compares
 the model's gain at 4 GHz with that of the whole circuit, and prints the
 model's IIP3 from the same two tones. The cubic is fitted at -30 dBm per
 tone. A softening load is a pure cubic only for small swings, so the model's
-intercept moves with level, from -6.3 dBm at -40 dBm to -0.3 dBm at -15 dBm
+intercept moves with level, from -6.2 dBm at -40 dBm to -0.3 dBm at -15 dBm
 per tone at tt (two-tone record). The model has no supply rejection, start-up
 or bias dynamics.
 

@@ -3,12 +3,18 @@ Design review
 
 The plan was reviewed against the specification before the first circuit was
 drawn (DR1 to DR10), and the second plan after the first circuit had been
-measured (DR11 to DR15, B1 and B2). The first review was worked by hand from
-the kit's model files. The last column names the bench or run that covers each
+measured (DR11 to DR15, B1 and B2). The drawn and modelled second plan, and
+the third plan, were reviewed from a whole CI run, held-out runs on the
+extracted core and readings of the circuits, layout, model and records
+(DR16 to DR32). The first review was worked by hand from the kit's model
+files. The last column names the bench or run that covers each
 finding. A row marked open is also listed in ``signoff/pending``. Figures are
 from the extracted core unless the schematic is named, and name their run;
-``signoff run`` means the whole run of ``signoff/maglessbalun.toml`` on this
-tree, with lna_core from its layout and bias_gm from its schematic.
+``signoff run`` means the whole run of ``signoff/maglessbalun.toml`` in
+``.ci/run`` on a clean clone at 2fce2ad, with lna_core from its layout, its
+fingers regrouped into the schematic's instances, and bias_gm from its
+schematic. The corners are tt, ss_hot, ss_cold, ss_hot_bcs and ff_cold, in
+that order wherever five figures are given.
 
 .. list-table::
    :header-rows: 1
@@ -25,10 +31,10 @@ tree, with lna_core from its layout and bias_gm from its schematic.
        noise by 1.85, so the load term is 0.75 to 1.5 and NF reaches 5.1 to
        6.5 dB at ss_hot.
      - fatal
-     - Confirmed. The loads are the largest term at every corner (46 percent
+     - Confirmed. The loads are the largest term at every corner (47 percent
        of the differential noise at tt, diag bench). Every lever of the plan
        was spent, and four attempts are recorded in ``doc/failures.rst``. NF
-       is 6.24, 6.97, 5.53 and 5.85 dB at tt, ss_hot, ss_cold and ff_cold (``signoff run``). The same core with rppd loads of the same incremental
+       is 6.39, 7.42, 5.47, 7.32 and 5.74 dB (``signoff run``). The same core with rppd loads of the same incremental
        resistance (scratch run) gives 4.77 dB at tt and 5.38 dB at ss_hot.
        Open, with the analysis in the README.
      - ``nf`` at every corner, the diag bench's contribution tables
@@ -39,9 +45,9 @@ tree, with lna_core from its layout and bias_gm from its schematic.
      - fatal
      - The cascode gate has its own bias vb2, partly decoupled to vdd
        (0.55 pF), so that vb2's ripple lowers OUTN's supply gain to OUTP's,
-       and the M1 gate filter holds 8 pF. The worst of 20 samples is 30.1,
-       32.0, 30.4 and 33.1 dB at tt, ss_hot, ss_cold and ff_cold
-       (``signoff run``). Closed.
+       and the M1 gate filter holds 8 pF. The worst of 20 samples at 100 MHz
+       is 29.3, 27.8, 29.4, 28.7 and 29.6 dB (``signoff run``). Closed at
+       100 MHz; the rejection below 100 MHz is DR22.
      - ``psrr``, 20 mismatch samples at every corner
    * - DR3
      - The phase budget had no room for the cascode node of the CS stage
@@ -49,10 +55,9 @@ tree, with lna_core from its layout and bias_gm from its schematic.
      - serious
      - OUTP keeps the longer output time constant (its pole near 3.3 GHz
        against OUTN's near 6.8 GHz at tt), which takes back the lag of the
-       cascode node. The phase is 181.6 to 187.4 deg at the four corners
-       (``signoff run``). Over 80 mismatch samples it spans 179.9 to 190.8
-       deg, one sample outside (ss_hot sample 16). Open under mismatch; see
-       ``doc/failures.rst``.
+       cascode node. The phase is 174.4 to 181.8 deg at the five corners
+       (``signoff run``), and over 100 mismatch samples it spans 172.5 to
+       183.8 deg. Closed.
      - ``phase`` at every corner
    * - DR4
      - The balance rule left out gmb1, the Cc divider and the output
@@ -60,9 +65,9 @@ tree, with lna_core from its layout and bias_gm from its schematic.
      - serious
      - M2 and M2c were sized from four-corner runs for equal output amplitudes
        at 4 GHz, with M1 at M2's length, and the replica loop sets only the
-       current ratio. A 16 fF trim on outp centres the extracted core. The
-       nominal imbalance is -0.42 to +0.33 dB over the corners (``signoff
-       run``). Closed; see DR11.
+       current ratio. The CS replica, with one of its thirty-two units left
+       idle, centres the extracted core. The nominal imbalance is -0.41 to
+       +0.36 dB over the corners (``signoff run``). Closed; see DR11.
      - ``imbalance`` at every corner
    * - DR5
      - Triode loads turn main-to-replica current mismatch into gain imbalance,
@@ -72,7 +77,7 @@ tree, with lna_core from its layout and bias_gm from its schematic.
        Rinc/Rdc of about 1.6 by the servo, and every array built of repeated
        instances, because the kit's mismatch model draws one length error for
        each instance. A scratch attribution (mismatch switched off group by
-       group with the kit's ``mm_ok``) guided it. The imbalance spans -1.04 to +1.02 dB over 80 samples, with two samples outside (ss_cold sample 16 and ff_cold, ``signoff run``), and the attribution at tt (schematic) fell from 0.45 to 0.28 dB of sigma. Open.
+       group with the kit's ``mm_ok``) guided it. The imbalance spans -1.002 to +0.94 dB over 100 samples, with one outside (ss_cold sample 19, ``signoff run``), and the attribution at tt (schematic) fell from 0.45 to 0.28 dB of sigma. Open.
      - ``imbalance_mismatch`` and ``phase_mismatch``, 20 samples at every
        corner, and the samples of ``psrr``
    * - DR6
@@ -81,12 +86,13 @@ tree, with lna_core from its layout and bias_gm from its schematic.
        saturation.
      - serious
      - Rb is 173 ohm, M1 is 0.13 um long, and the icg output's cascode is
-       regulated. vb1 is 0.85 V at ss_hot (diag bench, schematic), and the
-       gain there is 15.3 dB (``signoff run``). The crossing of ss with bcs
-       passives at 125 C keeps its gain and match but misses the phase by
-       2.5 deg on the extracted core, see ``doc/crossings.rst``. Open for
-       that crossing.
-     - ``function``, ``nf`` and ``s11`` at ss_hot, and the crossing runs
+       regulated. vb1 was 0.85 V at ss_hot (diag bench, schematic, before the
+       bias took rsil), and the least gain there is 13.62 dB (``signoff
+       run``). ss_hot_bcs is now a corner of CI and holds its gain, match
+       and phase (14.86 dB, -13.22 dB, 180.3 deg), and the two other
+       crossings hold their rows (``doc/crossings.rst``). Closed.
+     - ``function``, ``gain`` and ``s11`` at ss_hot and ss_hot_bcs, and the
+       crossing runs
    * - DR7
      - The start-up bench can pass with a broken start-up circuit, when PMOS
        gate lines decoupled to vss start the core on a fast ramp, or when the
@@ -103,8 +109,9 @@ tree, with lna_core from its layout and bias_gm from its schematic.
        allows).
      - minor
      - One operating point, held by the servo. The diag bench (schematic) reads Rinc/Rdc
-       of 1.67, 1.80, 1.76 and 1.56 for R1 at tt, ss_hot, ss_cold and ff_cold. At ss_hot the gate line reaches vss, so the ratio
-       there is set by the overdrive, not the servo.
+       of 1.66, 1.74, 1.76, 1.79 and 1.56 for R1. At ss_hot_bcs the gate line
+       is clamped at vss, so the ratio there is set by the overdrive, not
+       the servo.
      - the diag bench, Rinc and Rdc from a 20 uA DC step at every corner
    * - DR9
      - The residual CG noise at the differential output is (2 Rs / (Rs +
@@ -126,7 +133,7 @@ tree, with lna_core from its layout and bias_gm from its schematic.
        with its layout, so every row of that configuration (nf, gain, s11,
        imbalance, phase, psrr, loop_pm, start-up, function and the mismatch
        rows) runs on the extracted core at every corner; rfin carries 45 fF
-       there and S11 is -10.16 dB at worst. Closed.
+       there and S11 is -13.20 dB at worst. Closed.
      - every row of ``signoff/maglessbalun.toml``; ``core_gain`` in
        ``signoff/lna_core.toml``
    * - R2
@@ -151,7 +158,9 @@ tree, with lna_core from its layout and bias_gm from its schematic.
      - fatal
      - M1 now has the same length as M2 (0.13 um), so both devices move alike
        over temperature and process, and the balance is set by M2's width and
-       by M2c's width, which also sets OUTN's pole. The nominal imbalance is -0.21, -0.23, -0.42 and +0.33 dB and the phase 183.1, 187.4, 184.6 and 181.6 deg at tt, ss_hot, ss_cold and ff_cold (``signoff run``). Closed.
+       by M2c's width, which also sets OUTN's pole. The nominal imbalance is
+       -0.25, -0.28, -0.41, -0.18 and +0.36 dB and the phase 177.3, 181.8,
+       178.0, 180.3 and 174.4 deg (``signoff run``). Closed.
      - ``imbalance`` and ``phase`` at every corner, nominal and 20 samples
    * - DR12
      - The five-transistor OTAs cannot reach their output levels: the servo
@@ -160,21 +169,29 @@ tree, with lna_core from its layout and bias_gm from its schematic.
      - fatal
      - The servo is a two-stage amplifier whose NMOS sink reaches vss. The
        replica OTA has a thick-oxide pair and takes loopa from a compensated
-       rhigh divider. The tails keep 131 mV or more of VDS - Vdsat at every corner (diag bench), the replica OTA's tail +17 mV at ss_hot and 0.972 V (scratch run), and the loops keep 63.9 deg or more (``signoff run``). Closed.
+       rhigh divider. The tails keep 118 mV or more of VDS - Vdsat at every corner (diag
+       bench), the replica OTA's tail +17 mV at ss_hot and 0.972 V (scratch
+       run), and the loops keep 63.7 deg or more (``signoff run``). Closed.
      - ``loop_pm`` (both loops), the diag bench's tail margins
    * - DR13
      - The CG stack does not fit at ss_hot and at 0.92 vdd, where the
        startup_time row asks the currents to be settled.
      - serious
      - No cascode on M1; Rb lowered to 173 ohm and M1 shortened, so vb1 is
-       0.85 V at ss_hot against 0.98 V before. startup_time is 4.5, 33.2, 13.3 and 11.0 us, with a line sensitivity of 0.40 at ss_hot (``signoff run``), where the servo's gate line is at vss and M1's drain conductance moves I1; a lower vb1 would cost 0.3 dB of NF. Open at ss_hot.
+       0.85 V at ss_hot against 0.98 V before. startup_time is 4.6, 19.6,
+       11.5, 36.0 and 3.3 us (``signoff run``). At ss_hot_bcs, with a line
+       sensitivity of 0.44, the servo's gate line is clamped at vss and M1's
+       drain conductance moves I1; a lower vb1 would cost 0.3 dB of NF. Open
+       at ss_hot_bcs.
      - ``startup_time`` and the startup bench's line sensitivity, and the
        crossing runs
    * - DR14
      - Replica and load mismatch break the imbalance rows (sigma 0.95 dB at
        tt in the first circuit, about 0.45 dB needed).
      - serious
-     - As DR5. imbalance_mismatch spans -1.04 to +1.02 dB, two samples of 80 outside, and phase_mismatch 179.9 to 190.8 deg, one outside (``signoff run``). Open at ss_cold, ff_cold and ss_hot.
+     - As DR5. imbalance_mismatch spans -1.002 to +0.94 dB, one sample of
+       100 outside, and phase_mismatch 172.5 to 183.8 deg, inside
+       (``signoff run``). Open at ss_cold.
      - ``imbalance_mismatch`` and ``phase_mismatch``, 20 samples at every
        corner
    * - DR15
@@ -182,7 +199,10 @@ tree, with lna_core from its layout and bias_gm from its schematic.
        break LVS.
      - serious
      - The servo breaks at srva-srvb like loopa-loopb, and the loop bench
-       prints each loop's margin with the other closed. On the extracted core the replica loop keeps 85.1 to 87.5 deg and the servo 63.9 to 91.8 deg at the four corners (``signoff run``). The
+       prints each loop's margin with the others closed. On the extracted core
+       the replica loop keeps 81.3 to 87.7 deg, the servo 63.7 to 93.8 deg
+       and the icg regulator 86.0 to 89.9 deg at the five corners
+       (``signoff run``). The
        wire loads moved to ``cells/lna_core_wired.spice``, which only
        schematic runs use, and LVS matches the drawn core. Closed.
      - ``loop_pm`` at every corner; the lvs check of ``signoff/lna_core.toml``
@@ -204,3 +224,162 @@ tree, with lna_core from its layout and bias_gm from its schematic.
        no row uses.
      - the rows of ``signoff/maglessbalun.toml``, which run on the
        extracted core
+   * - DR16
+     - The C-only extraction hides the wiring resistance. With ``parasitics =
+       "rc"`` at tt the core draws 8.0 mA, the gain falls to 6.5 dB, S11 to
+       -5.7 dB and the imbalance to +9.1 dB, because the load array's 9 mA
+       reaches vdd through one 0.4 um Metal3 drop and one via3.
+     - fatal
+     - Open. The redrawn core's wiring (supply grids sized to the current
+       densities, Kelvin sense lines) will close it, with its own
+       configuration on the RC extraction.
+     - ``wiring`` in ``signoff/pending``
+   * - DR17
+     - Magic extracts M1, M2 and M2c finger by finger, and the kit's RF model
+       adds its gate resistance offset once an instance, so the extracted
+       core had a fraction of the drawn gate resistance. Merged back, the
+       imbalance was -1.06 to -1.30 dB at tt, ss_hot and ss_cold.
+     - fatal
+     - ``scripts/regroup.py`` merges the fingers into the schematic's
+       instances, and both configurations sign off on its output. The trim
+       on outp was removed and one CS replica unit left idle, which brings
+       the nominal imbalance to -0.25, -0.28, -0.41, -0.18 and +0.36 dB and
+       the phase to 177.3, 181.8, 178.0, 180.3 and 174.4 deg at tt, ss_hot,
+       ss_cold, ss_hot_bcs and ff_cold (``signoff run``). The split netlist's
+       figures stand beside in the README. Closed, with the sampled
+       imbalance open as DR14.
+     - ``imbalance`` and ``phase`` at five corners; ``tests/test_regroup.py``
+   * - DR18
+     - The replicas sit 124 to 157 um from their devices, with other contacts
+       and no common guard, and no row sees stress or gradients.
+     - serious
+     - Open. The redrawn core places each replica in common centroid with its
+       device.
+     - ``replica_centroid`` in ``signoff/pending``
+   * - DR19
+     - The kit's antenna deck flags all twelve M1 gates (ratio 301 against
+       200), and no check runs the antenna rules.
+     - serious
+     - Open. The redrawn core adds a kit antenna diode on vg1 and runs the
+       kit's antenna deck as the project's own check.
+     - ``antenna`` in ``signoff/pending``
+   * - DR20
+     - The sense units ran from ild, I1/22 at tt against the I1/20 that the
+       sense ratio assumes, and the servo's gate line had no range at ss_hot
+       (49 mV) and no loop at ss_hot_bcs.
+     - serious
+     - ild's cascode now shares icg's regulated gate, so ild is a fixed share
+       of icg. Three quarters of the bias resistor is rsil, so the current
+       rises less at 125 C: at the corners' supplies the line is 284, 118,
+       145, 34 and 444 mV from vss with 31.4, 25.4, 33.4, 13.6 and 34.9 dB of loop gain
+       at the five corners (``signoff run``). At 0.972 V it is 73.7 mV at tt and
+       27.9 mV at ss_hot, and at ss_hot_bcs it is clamped at vss, where the
+       ac rows still hold. Three rsil shares are recorded in
+       ``doc/failures.rst``. Open.
+     - the loop bench's ``rail_srv_mv`` and ``gain_srv_db``; ``servo_range``
+       and ``loop_gain`` in ``signoff/pending``
+   * - DR21
+     - The regulated icg cascode in bias_gm is a feedback amplifier whose
+       stability was not shown.
+     - serious
+     - The regulator breaks at rega-regb, and the loop bench prints the
+       margin, crossover, low-frequency gain and rail distance of each of the
+       three loops, with pm_deg the worst. The regulator keeps 87.5 deg or
+       more and 25 dB or more of loop gain at the five corners. Closed.
+     - ``loop_pm`` at five corners; ``tests/test_loop_gain.py``
+   * - DR22
+     - Supply rejection holds near 100 MHz only. The extracted core gave
+       15.6 dB at 0.56 MHz and stayed under 26 dB from 0.15 to 55 MHz.
+     - moderate
+     - The psrr bench sweeps 100 kHz to 1 GHz and prints its worst, 16.4,
+       13.6, 15.8, 10.0 and 17.8 dB at the five corners. Four attempts on
+       vb1 and vb2 reached 20.1 dB at tt, and with both lines held ideally
+       quiet the bound is 20.8 dB, so most of the shortfall is not carried
+       by the two bias lines. The
+       100 MHz row keeps its 20-sample margin. Open as a stretch row.
+     - ``psrr`` and the stretch row ``psrr_swept``;
+       ``tests/test_psrr_bench.py``
+   * - DR23
+     - The Touchstone files have no reverse transmission (S12 -29.0 dB on
+       the extracted core at tt, 0 in the file).
+     - serious
+     - Open. The model's part of the gain step adds an output-to-input
+       admittance and writes the Touchstone files from the extracted
+       transistors.
+     - the gain step, in ``signoff/pending``
+   * - DR24
+     - The model's IIP3 was labelled by configuration, is 0.6 to 0.75 dB
+       optimistic, and drifts with level for want of settling.
+     - moderate
+     - Open. The model's part of the gain step moves the two-tone runs into
+       a bench of their own with 40 ns of settling and labels the figure as
+       the model's.
+     - the gain step, in ``signoff/pending``
+   * - DR25
+     - One noise voltage drives both of the model's paths, so its
+       single-ended NF is 3 dB low.
+     - moderate
+     - Open. The model's part of the gain step gives each output its own
+       source with their correlation.
+     - the gain step, in ``signoff/pending``
+   * - DR26
+     - The model's fits are unbounded (fit_error_outp_pct 12.3 at tt while
+       model_gain passes).
+     - moderate
+     - The input fit is bounded and its warnings fail the bench. The other
+       fits are still unbounded (fit_error_outp_pct 10.2 at ss_hot_bcs,
+       model bench). Open until the model's part of the gain step bounds
+       each fit.
+     - the model bench; the gain step, in ``signoff/pending``
+   * - DR27
+     - Untrue comments and claims: the trim's value, vb1's coupling blamed on
+       M2c, Cc's bottom-plate reason, the expected suppression and the
+       measured cancelling, the LVS fault's reason and the rule tests'
+       coverage.
+     - minor
+     - The trim is gone, xcb's comment names xm1r and the CG replicas, Cc's
+       reason and the README's suppression (about 13 dB) and cancelling
+       (6.2 dB at 0.5 GHz, 4.4 dB at 4 GHz, diag bench) are corrected, and
+       the README says how the LVS fault fails and which rules the tests
+       cover. Open until the redrawn core makes the fault fail for its own
+       reason and the tests cover the remaining rules.
+     - this table; the README
+   * - DR28
+     - Range for the servo from wider loads would cost about 2 dB of gain
+       against 0.20 dB of margin at ff_cold.
+     - serious
+     - The range comes from the current (rsil, DR20), which costs no load
+       width. Where it still clamps (ss_hot_bcs), the clamp is stated and
+       the ac rows hold there. startup_time holds at ss_hot (19.6 us) and
+       misses at ss_hot_bcs (36.0 us). Open.
+     - the loop bench at five corners; ``startup_time``
+   * - DR29
+     - The gain step unbalances the outputs by +0.8 to +2.1 dB if both loads
+       are cut alike, and its off units load outp in high gain.
+     - serious
+     - Open. The gain step will size its two steps apart, with a switched
+       replica unit where needed, before it is drawn.
+     - ``gain_step`` in ``signoff/pending``
+   * - DR30
+     - Merging every finger would inflate the replicas' mismatch, because
+       the kit draws one length error an instance.
+     - serious
+     - ``scripts/regroup.py`` merges only into the schematic's multi-finger
+       instances. The replica combs, loads and sense units stay as drawn,
+       and the regrouping fails when the netlists disagree. Closed.
+     - ``tests/test_regroup.py``: a split device regrouped, the CS replica
+       comb left apart, a mismatched and a garbled netlist failing
+   * - DR31
+     - CI ran past 30 minutes with a fifth corner.
+     - moderate
+     - The start-up bench's slow ramp takes a step of at most 0.25 us (a
+       third of the time, the same figures within 0.03 us). The CI time is
+       in the README. The two-tone runs leave the model bench with the gain
+       step. Open for the two-tone bench.
+     - the CI time in the README
+   * - DR32
+     - The current-density table holds for 105 C, and the specification runs
+       to 125 C.
+     - moderate
+     - Open. The redrawn core sizes every supply wire to half the table.
+     - ``wiring`` in ``signoff/pending``

@@ -641,3 +641,178 @@ lay 23 to 57 mV from where a 40 us supply ramp ends, so the live-point check
 stopped the bench with no figure, and signoff counts a crash as no catch.
 The fault crosses icg and ild instead, which gives a gain error of +6.9 to
 +9.4 dB at the four corners (the circuit's gain falls to 5.2 to 9.2 dB).
+
+Regrouped core and the fifth corner
+-----------------------------------
+
+Figures in this part come from the extracted core with its fingers regrouped
+into the schematic's instances (``make extracted``) and from bias_gm's
+schematic, each printed by ``signoff sim`` of the bench named with
+``--samples 0`` unless samples are named. The corners are given in the order
+tt, ss_hot, ss_cold, ss_hot_bcs and ff_cold. A scratch run is a copy of a cell
+or of the regrouped netlist changed for one question and not committed.
+
+RF devices split by the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic extracts M1, M2 and M2c one finger an instance, and the kit's RF model
+adds its gate resistance offset once an instance, so the split netlist gave M1
+a fraction of its drawn gate resistance (6.9 ohm against 43 ohm in the real
+part of the gate impedance). The 16 fF trim on outp had been centred on that
+netlist. ``scripts/regroup.py`` now merges the fingers back into each
+multi-finger instance of the schematic and leaves the single-unit arrays as
+extracted, and both configurations sign off on its output. With the bias of
+that moment (ac bench, trim in), the split and the regrouped netlists gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Imbalance (dB)
+     - Phase (deg)
+     - Least gain (dB)
+     - S11 (dB)
+   * - split
+     - -0.21, -0.23, -0.42, -0.24, +0.33
+     - 183.1, 187.4, 184.6, 192.5, 181.6
+     - 14.71, 15.28, 14.04, 16.81, 13.69
+     - -10.76, -10.16, -10.77, -9.17, -10.99
+   * - regrouped
+     - -1.14, -1.25, -1.40, -1.51, -0.51
+     - 176.4, 180.5, 178.5, 184.5, 174.8
+     - 14.25, 14.78, 13.59, 16.30, 13.28
+     - -13.67, -13.06, -13.31, -12.00, -13.98
+
+The balance moved down by about 1 dB, the phase by about 7 deg, S11 improved
+by about 3 dB, and NF at tt went from 6.24 to 6.34 dB.
+
+Balance on the regrouped core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After the bias changes below, the regrouped core with the trim gave an
+imbalance of -1.12, -1.19, -1.37, -0.99 and -0.43 dB and a phase of 176.4,
+180.9, 177.2, 180.0 and 173.3 deg. Attempts, each on the ac bench at the five
+corners:
+
+1. The trim removed: -0.77, -0.75, -0.91, -0.67 and -0.17 dB, phase 178.7
+   to 183.3 deg, least gain 13.83 dB (ss_hot).
+2. The trim removed and one CS replica unit moved into R2 (thirty-one units
+   in each): +0.31, +0.23, +0.13, +0.37 and +0.95 dB, least gain 13.41 dB.
+   It overshoots and costs 0.4 dB of gain, so it was not kept.
+3. The trim removed and one of the thirty-two CS replica units left idle in
+   its slot (drain on vdd), a replica ratio of 2.58 against 2.5: -0.25, -0.28,
+   -0.41, -0.18 and +0.36 dB, phase 174.4 to 181.8 deg, least gain 13.62 dB,
+   S11 -13.2 dB at worst. Kept and drawn. Over 20 fixed-seed samples at each
+   corner the imbalance spans -1.002 dB (ss_cold, sample 19) to +0.939 dB
+   (ff_cold), one sample of 100 outside the limit, and the phase 172.5 to
+   183.8 deg, inside.
+4. A small capacitor on outn, 2 and 3 fF (scratch runs on the regrouped
+   netlist), which would centre the sampled spread: the imbalance moved by
+   +0.023 and +0.034 dB at tt and by +0.015 and +0.022 dB at ff_cold. At
+   ss_cold both netlists gave no figure, because the operating point settled
+   with the outputs near 15 mV, 870 mV from where the supply ramp ends. The
+   benches start the operating point from the live bias point, and still a
+   change of a few femtofarads led ngspice to the other solution. With
+   nodesets on the servo's gate line (0.15 V) and loopa (0.6 V) added to that
+   guess (scratch), ss_cold converged live and moved by +0.044 dB with 3 fF,
+   which would put the sampled spread inside the limit by about 0.04 dB at
+   each end (estimated from the nominal shifts, not run). 3 fF is under the
+   kit generator's smallest MIM (2 um a side, about 6 fF), so it would be a
+   metal or MOS capacitor. It was not drawn, because the redrawn core will
+   move the balance by more than that.
+
+5. One CS replica unit narrowed from 2 to 1.88 um, which moves every corner
+   by about +0.03 dB, the centre of the sampled spread. Edited in place in the
+   regrouped netlist (scratch), the 100 samples spanned -0.972 to +0.967 dB,
+   inside the limit. Drawn (xlr2_24, top-aligned in its slot, DRC and LVS
+   clean), the nominal figures were the same to 0.01 dB, but the samples
+   spanned -0.968 to +1.346 dB with five outside, at a sigma of 0.38 to
+   0.42 dB against 0.31 to 0.33 dB before. The kit draws one error an
+   instance in the order of the netlist, and the new extraction numbers its
+   devices afresh, so the fixed seeds gave another set of 100 draws. One set
+   of 20 samples a corner cannot judge a trim of 0.03 dB, and the change was
+   reverted.
+
+imbalance_mismatch stays in ``signoff/pending`` with the figure of attempt 3.
+With a sigma of 0.3 to 0.4 dB and the nominal balance at -0.41 and +0.36 dB
+at ss_cold and ff_cold, one sample in 20 to 30 falls outside at those corners
+whatever the draw, so the row needs a smaller mismatch sigma, which the
+replicas in common centroid with their devices are meant to give.
+The next layout, with its replicas in common centroid, will move the balance
+again, and the benches' guess of the operating point should then hold the
+core's loops as well as the bias, so that a change of a few femtofarads
+cannot lead the solver to the dead solution at ss_cold.
+
+Sense current and range of the load servo
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ild's cascode took its gate from pc while icg's is regulated, so the two
+did not track where the unregulated cascode runs short of headroom, and ild
+was I1/22 at tt against the I1/20 that the sense ratio assumes. ild's cascode now shares the regulated gate of icg,
+so ild is a fixed share of icg at every corner (I1/21.7 at tt). Raising it to
+I1/20 (scratch run) cost 0.55 to 0.78 dB of gain over the corners and was
+not kept. The divider tap holds R1 at Rinc/Rdc of 1.56 to 1.79 over the
+corners with the sense currents as they are (diag bench).
+
+Before the change below, the servo's gate line sat at 49 mV with 15.9 dB of
+loop gain at ss_hot, and at ss_hot_bcs it had no loop. The constant-gm bias
+raises the load current at 125 C and with the low passive corner, where the
+loads need the most overdrive. Three quarters of the beta multiplier's
+resistor is now rsil, whose +3100 ppm/K makes the current rise less at
+125 C. At the corners' own supplies the line is then 284, 118, 145, 34 and
+444 mV from vss with 31.4, 25.4, 33.4, 13.6 and 34.9 dB of loop gain (loop
+bench). At 0.972 V the rsil share was tried three times:
+
+1. Half of the resistor in rsil (scratch run): 73 mV at tt and 11.6 mV at
+   ss_hot with 8.8 dB of loop gain.
+2. Three quarters (kept): 73.7 mV at tt, 27.9 mV at ss_hot with 13.7 dB, and
+   118.6 mV at ff_cold.
+3. All of it in rsil (scratch run): 41.5 mV at ss_hot with 15.6 dB.
+
+At ss_hot_bcs and 0.972 V the loop gain stays under one in all three, and at
+ss_cold and 0.972 V the loop bench gives no figure, because its operating
+point lies 2.5 to 3.5 mV from the supply ramp's. Since no share gave
+ss_hot_bcs a loop, the line is clamped at vss there by design: the loads are fully
+on and set by their overdrive alone, and the ac rows hold there (imbalance
+-0.18 dB, phase 180.3 deg, least gain 14.86 dB, S11 -13.2 dB). servo_range
+and the loop-gain row stay in ``signoff/pending``.
+
+Start-up time at the hot corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the rsil share and the regulated ild, startup_time is 19.6 us at ss_hot
+(line sensitivity 0.27) and 36.0 us at ss_hot_bcs (0.44), where the servo is
+clamped, so OUTP falls faster than vdd and M1's drain conductance moves I1.
+The rsil attempts above did not unclamp the line at ss_hot_bcs, and the
+earlier attempts on the line sensitivity are in "Idle current over the last
+tenth of vdd at ss_hot". The row stays open at ss_hot_bcs.
+
+The slow ramp of the start-up bench took its step from the ramp time. Capped
+at 0.25 us, it gives the same settling times as a 50 ns step within 0.03 us
+at a third of the run time.
+
+Supply rejection off 100 MHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The swept psrr bench gives its worst at 0.5 to 0.9 MHz, where the three
+loops cross over: 16.4, 13.6, 15.8, 10.0 and 17.8 dB, with OUTP following
+vdd by 1.03 to 1.33 against OUTN's 0.86 to 1.02. At 100 MHz the row holds
+(30.8, 30.2, 31.2, 35.1 and 31.1 dB). Attempts at tt (scratch runs on the
+schematic of bias_gm and the regrouped core):
+
+1. Four more 25.5 um caps on vb1 and a DC-neutral rhigh divider that gives
+   vb2 0.31 of the ripple: 14.9 dB at 0.63 MHz.
+2. vb2 fed through a high-pass from vdd (27 um cap, 2 kohm to vss, 27 um cap
+   to vb2) in place of xcvb: 17.6 dB, 25.8 dB or more above 17 MHz and 47 dB
+   at 100 MHz.
+3. Attempt 2 with 110 kohm more in the vb1 filter and two more vb1 caps:
+   19.3 dB at tt, 15.3 dB at ss_hot, 11.3 dB at ss_hot_bcs and 20.7 dB at
+   ff_cold.
+4. Attempt 3 with the CG replica's gates moved from vb1 to the M1 gate:
+   20.1, 16.0, 11.9 and 21.4 dB at the same corners. A 2.2 kohm shunt on vb2
+   through 4 to 16 pF gave 17.1 to 18.2 dB.
+
+A flat share of the ripple on vb2 of 0, 0.15, 0.30, 0.45 and 0.60 gave 20.8,
+19.0, 16.1, 13.9 and 12.2 dB, so the 0.31 share that the review asked for
+makes it worse, and with vb1 and vb2 held ideally quiet the bound is 20.8 dB
+at tt, so the remainder is not carried by vb1 or vb2. No change was kept, and the stretch row psrr_swept prints the figure.

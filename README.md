@@ -7,9 +7,11 @@ common-source (CS) stage, AC-coupled from the input, drives OUTN in antiphase.
 The channel noise of the CG device appears in phase at both outputs and drops
 out of OUTP - OUTN. The loads are sg13_lv_pmos devices in triode, and a servo
 on their common gate line holds a replica unit at a fixed ratio of incremental
-to DC resistance at every corner. A constant-gm bias feeds every block, and a
+to DC resistance (at ss_hot_bcs, slow devices at 125 C with low-resistance
+passives, the line is clamped at vss and the ratio follows the overdrive). A
+constant-gm bias feeds every block, and a
 full-scale replica loop sets the CS current from the ratio of its replica
-loads (about 2.7 times the CG current, against the main loads' 2.5).
+loads (about 2.6 times the CG current, against the main loads' 2.5).
 
 ```
             vdd ──────────────┬────────────────────────┬──────────
@@ -39,20 +41,21 @@ from the extracted core, the schematic or the model. The datasheet,
 |---|---|---|
 | cg_stage | outp rfin vb1 icg vss | M1 (138 um / 0.13 um, 12 fingers), Rb of three 520 ohm rppd units in parallel, the vb1 reference (one M1 finger over 12 Rb), a branch that cancels M1's drain conductance at DC, a two-section filter to the M1 gate (8 pF) |
 | cs_stage | outn rfin vctl vb2 vss | M2 as eight instances of 19 um / 0.13 um, cascode M2c as two instances of 110 um, Cc of 4 pF, about 30 kohm of rhigh from vctl |
-| triode_load | vdd vss outp outn repcg repcs ild iserv srva srvb | R1 of twelve and R2 of thirty 2 um / 0.13 um units, replica loads of twelve and thirty-two units, the servo (sense units at 0.6 and 1.4 of the unit current, an rhigh divider, a two-stage error amplifier, start-up aids), the gate line decoupled to vdd |
+| triode_load | vdd vss outp outn repcg repcs ild iserv srva srvb | R1 of twelve and R2 of thirty 2 um / 0.13 um units, replica loads of twelve and thirty-one units with one slot left idle, the servo (four sense units at each of two currents from ild, an rhigh divider, a two-stage error amplifier, start-up aids), the gate line decoupled to vdd |
 | replica_loop | vdd vss vb1 vb2 repcg repcs iota loopa loopb | CG replica (twelve M1 fingers over Rb), CS replica (24 M2 fingers and two M2c instances), an OTA with a thick-oxide pair, loopa from a compensated divider at 3/5 of the way from iota to its output |
-| bias_gm | vdd vss icg ild iota iserv vb2 | beta multiplier with an rppd resistor and low-voltage cascodes, start-up injector, cascoded PMOS outputs (icg's cascode regulated), the vb2 generator |
-| lna_core | vdd vss rfin outp outn icg ild iota iserv vb2 loopa loopb srva srvb | the four leaves above, 0.55 pF from vb2 to vdd and a 16 fF balance trim on outp; drawn (`layout/lna_core.tcl`) |
-| maglessbalun | vdd vss rfin outp outn | lna_core and bias_gm, with loopa joined to loopb and srva to srvb |
+| bias_gm | vdd vss icg ild iota iserv vb2 rega regb | beta multiplier with an rppd and rsil resistor and low-voltage cascodes, start-up injector, cascoded PMOS outputs (icg's cascode regulated, its loop broken at rega-regb, and ild's cascode on the same gate), the vb2 generator |
+| lna_core | vdd vss rfin outp outn icg ild iota iserv vb2 loopa loopb srva srvb | the four leaves above and 0.55 pF from vb2 to vdd; drawn (`layout/lna_core.tcl`) |
+| maglessbalun | vdd vss rfin outp outn | lna_core and bias_gm, with loopa joined to loopb, srva to srvb and rega to regb |
 
 `cells/lna_core.spice` holds devices only, for LVS. Schematic runs
 (`--schematic`) use `cells/lna_core_wired.spice`, the same instances with the
 estimated wire loads of the nets inside the stages, reached by hierarchical
 names; a test keeps its instances equal to the drawn core's schematic.
 
-Both loops are broken at a port pair of lna_core (loopa-loopb for the replica
-loop, srva-srvb for the servo), so that the loop bench can probe them on the
-drawn core as well. `mixer_load` is a bench cell: one sg13_lv_nmos (10 um /
+The replica loop and the servo are broken at a port pair of lna_core
+(loopa-loopb and srva-srvb), and the icg regulator at a port pair of bias_gm
+(rega-regb), so that the loop bench can probe each of the three on the drawn
+core as well. `mixer_load` is a bench cell: one sg13_lv_nmos (10 um /
 0.13 um, 4 fingers) on each output, standing for the RF transconductor of a
 Gilbert mixer.
 
@@ -93,8 +96,10 @@ The picture is drawn by `scripts/layout_png.py` (`make plots`).
 matches LVS, and extracts the core (C only) for every row of both
 configurations. The planted fault `tests/faults/r2_unit_left_out.patch` types
 one outn slot of the load array's pattern as a dummy, which leaves four R2
-units out and ties the dummies' gates, on the live gate line, to vdd; LVS
-fails on it (signoff's faults check).
+units out and ties the dummies' gates to vdd. LVS fails on it (signoff's
+faults check), but through the short from vdd to srvb that the dummies' gate
+metal makes on the live gate line, not through the missing units. The
+redrawn core will make it fail for the reason it plants.
 
 `layout/rules.py` (`make rules`, in CI) measures two of the kit's rules on the
 drawn core: every point of N+ active outside a well within 20 um of a
@@ -107,112 +112,172 @@ um). On the core as committed the worst tie distance is 10.8 um, the least
 wide-line spaces are 0.240 um on Metal1, 0.245 um on Metal2, 0.350 um on
 Metal3, 0.400 um on Metal4 and 0.600 um on Metal5 (also the worst of the 10 um
 rule, at its limit), and there is no TopMetal2. `tests/test_rules.py` writes
-small layouts that hold and break each rule by a known distance on each side,
-and checks a missing, garbled or cell-less layout.
+small layouts that hold and break LU.b, the Metal1 space, the Metal2 space
+beside two neighbours, the 10 um rule on Metal2 alone, and the TopMetal2 rule
+by a known distance, and checks a missing, garbled or cell-less layout. No
+test covers Metal3 to Metal5 or the 10 um rule on the other metals.
 
 Wiring capacitance of the extracted core (`scripts/wiring.py` on the netlist
 of `signoff extract signoff/lna_core.toml`, all capacitors on the net, to
-ground and to other nets): rfin 44.6 fF (22.2 fF to vss, 11.0 fF to the M2
-gate through Cc's plate edges, 5.2 fF to outp), outp 65.6 fF (34.7 fF to vdd
-in the load array), outn 64.1 fF (30.2 fF to vdd, 8.6 fF to the cascode
-node). The schematic estimated 20, 15 and 15 fF. outp also carries the 16 fF
-trim, a device.
+ground and to other nets, this tree): rfin 44.6 fF (22.2 fF to vss, 11.0 fF
+to the M2 gate through Cc's plate edges, 5.2 fF to outp), outp 63.9 fF
+(34.6 fF to vdd in the load array), outn 64.1 fF (30.2 fF to vdd, 8.6 fF to
+the cascode node). The schematic estimated 20, 15 and 15 fF.
 
 ## Results
 
 Each cell gives the extracted core first and the schematic second. The
 extracted figures come from the `signoff run signoff/maglessbalun.toml` of
-`.ci/run` at 3ad90ef (every figure equal to that of `make signoff` on the same
-tree): lna_core from its layout (C only), bias_gm from its
-schematic, so signoff's own table labels every row "on the schematic". The
-schematic figures come from `signoff sim signoff/maglessbalun.toml ac noise
-psrr loop startup function model --schematic` (`make results`) on the same tree, with the estimated
-wire loads of `cells/lna_core_wired.spice`. The corners are tt (1.2 V, 27 C),
-ss_hot (1.08 V, 125 C, passives wcs), ss_cold (1.08 V, -40 C, wcs) and
-ff_cold (1.32 V, -40 C, bcs). A row with samples gives the worst of 20
-fixed-seed mismatch samples at each corner.
+`.ci/run` on a clean clone at 2fce2ad: lna_core from its layout (C only) with
+the fingers of its multi-finger devices regrouped into the schematic's
+instances (`make extracted`), bias_gm from its schematic, so signoff's own
+table labels every row "on the schematic". The schematic figures come from
+`signoff sim signoff/maglessbalun.toml ac noise psrr loop startup function
+model --schematic` (the first step of `make results`) on the same tree, with
+the estimated wire loads of `cells/lna_core_wired.spice`. The corners are tt
+(1.2 V, 27 C), ss_hot (1.08 V, 125 C, passives wcs), ss_cold (1.08 V, -40 C,
+wcs), ss_hot_bcs (1.08 V, 125 C, bcs) and ff_cold (1.32 V, -40 C, bcs). A row
+with samples gives the range of 20 fixed-seed mismatch samples at each corner
+(the least, for psrr).
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status (extracted) |
-|---|---|---|---|---|---|---|
-| nf (dB) | at most 4.5 | 6.24 / 6.59 | 6.97 / 7.31 | 5.53 / 5.91 | 5.85 / 6.20 | open |
-| gain (dB) | at least 13 | 14.71 / 14.15 | 15.28 / 14.64 | 14.04 / 13.53 | 13.69 / 13.18 | met |
-| s11 (dB) | at most -9 | -10.76 / -12.19 | -10.16 / -11.65 | -10.77 / -11.53 | -10.99 / -12.50 | met |
-| imbalance (dB) | -1 to 1 | -0.21 / -0.61 | -0.23 / -0.74 | -0.42 / -0.72 | +0.33 / +0.00 | met |
-| phase (deg) | 170 to 190 | 183.1 / 181.2 | 187.4 / 184.9 | 184.6 / 183.7 | 181.6 / 180.0 | met |
-| psrr, 20 samples (dB) | at least 26 | 30.07 / 26.52 | 32.05 / 26.99 | 30.39 / 29.07 | 33.10 / 29.38 | met |
-| loop_pm, the worse loop (deg) | at least 50 | 68.7 / 71.1 | 85.5 / 86.3 | 68.1 / 70.5 | 63.9 / 66.3 | met |
-| power (mW) | at most 20 | 12.59 / 12.59 | | | | met |
-| function gain at 4 GHz (dB) | at least 13 | 15.48 / 14.99 | 16.14 / 15.59 | 15.06 / 14.62 | 14.33 / 13.90 | met |
-| startup_time (us) | at most 20 | 4.5 / 4.5 | 33.2 / 33.1 | 13.3 / 13.1 | 11.0 / 11.0 | open at ss_hot |
-| startup_level | 0.95 to 1.05 | 1.000 / 1.000 | 1.000 / 1.000 | 1.002 / 1.001 | 1.000 / 1.000 | met |
-| imbalance, 20 samples (dB) | -1 to 1 | -0.97 to +0.39 / -1.27 to +0.21 | -0.71 to +0.18 / -1.24 to -0.12 | -1.04 to +0.19 / -1.16 to +0.16 | -0.56 to +1.02 / -0.66 to +0.94 | open (2 of 80 outside) |
-| phase, 20 samples (deg) | 170 to 190 | 181.1 to 186.4 / 179.3 to 183.1 | 185.6 to 190.8 / 182.7 to 186.9 | 182.0 to 187.8 / 181.1 to 186.0 | 179.9 to 184.4 / 178.7 to 181.6 | open (1 of 80 outside) |
-| model_gain (dB) | -1 to 1 | -0.09 | -0.08 | -0.09 | -0.08 | met |
-| core_gain, `signoff/lna_core.toml` (dB) | at least 13 | 15.49 / 15.31 | 16.16 / 15.96 | 15.06 / 15.04 | 14.34 / 14.15 | met |
+| Row | Limit | tt | ss_hot | ss_cold | ss_hot_bcs | ff_cold | Status (extracted) |
+|---|---|---|---|---|---|---|---|
+| nf (dB) | at most 4.5 | 6.39 / 6.66 | 7.42 / 7.72 | 5.47 / 5.76 | 7.32 / 7.54 | 5.74 / 6.00 | open |
+| gain (dB) | at least 13 | 14.14 / 14.02 | 13.62 / 13.54 | 14.24 / 14.14 | 14.86 / 14.75 | 13.90 / 13.74 | met |
+| s11 (dB) | at most -9 | -13.81 / -12.32 | -13.20 / -11.61 | -13.71 / -11.93 | -13.22 / -12.24 | -14.03 / -12.86 | met |
+| imbalance (dB) | -1 to 1 | -0.25 / +0.23 | -0.28 / +0.29 | -0.41 / +0.12 | -0.18 / +0.30 | +0.36 / +0.71 | met |
+| phase (deg) | 170 to 190 | 177.3 / 182.2 | 181.8 / 186.7 | 178.0 / 182.9 | 180.3 / 184.7 | 174.4 / 178.8 | met |
+| psrr at 100 MHz, 20 samples (dB) | at least 26 | 29.31 / 27.57 | 27.84 / 28.52 | 29.44 / 28.97 | 28.70 / 28.74 | 29.60 / 27.81 | met |
+| loop_pm, the worst loop (deg) | at least 50 | 69.2 / 71.2 | 74.8 / 76.4 | 67.0 / 68.8 | 81.3 / 81.9 | 63.7 / 65.5 | met |
+| power (mW) | at most 20 | 12.24 / 12.24 | | | | | met |
+| function gain at 4 GHz (dB) | at least 13 | 14.93 / 14.83 | 14.56 / 14.49 | 15.20 / 15.12 | 15.72 / 15.63 | 14.51 / 14.36 | met |
+| startup_time (us) | at most 20 | 4.6 / 4.6 | 19.6 / 19.4 | 11.5 / 11.4 | 36.0 / 35.8 | 3.3 / 3.3 | open at ss_hot_bcs |
+| startup_level | 0.95 to 1.05 | 1.000 / 1.000 | 1.000 / 1.000 | 1.001 / 1.001 | 1.000 / 1.000 | 1.000 / 1.000 | met |
+| imbalance, 20 samples (dB) | -1 to 1 | -0.82 to +0.37 / -0.40 to +1.00 | -0.72 to +0.27 / -0.20 to +0.87 | -1.002 to +0.30 / -0.28 to +0.97 | -0.58 to +0.29 / -0.20 to +0.87 | -0.29 to +0.94 / +0.03 to +1.57 | open (1 of 100 outside) |
+| phase, 20 samples (deg) | 170 to 190 | 175.9 to 179.3 / 180.2 to 183.6 | 180.4 to 183.8 / 184.5 to 188.2 | 176.6 to 180.6 / 180.3 to 184.9 | 179.0 to 182.2 / 182.8 to 186.4 | 172.5 to 175.9 / 177.5 to 180.2 | met |
+| model_gain (dB) | -1 to 1 | -0.16 / -0.27 | -0.19 / -0.29 | -0.16 / -0.27 | -0.19 / -0.31 | -0.12 / -0.23 | met |
+| core_gain, `signoff/lna_core.toml` (dB) | at least 13 | 14.95 / 15.14 | 14.58 / 14.88 | 15.20 / 15.51 | 15.74 / 15.92 | 14.52 / 14.58 | met |
+| psrr_swept, 100 kHz to 1 GHz (dB, stretch) | at least 26 | 16.4 / 16.2 | 13.6 / 14.4 | 15.8 / 15.9 | 10.0 / 10.6 | 17.8 / 18.6 | missed |
 
 core_gain comes from `signoff run signoff/lna_core.toml` (extracted) and
 `signoff sim signoff/lna_core.toml core --schematic`; that configuration's
-schematic holds no wire loads, since LVS reads it.
+schematic holds no wire loads, since LVS reads it. Of the stretch rows,
+nf_typ is missed at 6.39 dB against 3 dB, iip3, from the model, is met at
+-5.4, -4.0, -6.6, -2.2 and -5.9 dBm, and psrr_swept is missed at every
+corner, worst at 0.5 to 0.9 MHz. model_gain and iip3 are figures of the
+model bench in the same run (see the Model section); the model is fitted to
+and judged against the extracted circuit. Every open row, with its reason, is
+listed in `signoff/pending`. The locked limits give the nf row its
+out_of_reach records as sentences, while signoff reads each entry as the path
+of a record file, so it reports the row as an error (no such file) under its
+pending entry.
 
-The replica loop and the servo are each probed with the other closed. On the
-extracted core their margins are 85.4 and 68.7 deg at tt, 85.5 and 91.8 deg at
-ss_hot, 87.5 and 68.1 deg at ss_cold, and 85.1 and 63.9 deg at ff_cold (loop
-bench, same run). Of the stretch rows, nf_typ is missed at 6.24 dB against
-3 dB, and iip3, from the model, is met at -5.4, -2.7, -6.9 and -6.6 dBm.
-model_gain and iip3 are figures of the model bench in the same run (see the
-Model section); the model is fitted to and judged against the extracted
-circuit. Every open row, with its reason, is
-listed in `signoff/pending`.
+The balance is centred on the extracted core, so the schematic, whose wire
+loads are estimates, now reads about 0.5 dB higher and misses the sampled
+imbalance at ff_cold. The extracted core has 0.1 dB more gain than the
+schematic and 0.3 dB less noise at tt, and 1.0 to 1.8 dB better S11.
 
-What moved after extraction, and how it was mended, is in
-`doc/failures.rst`. In short: the first extracted core had 55 fF between rfin
-and outp and 89 fF between outn and the cascode node, inside M1 and M2c, and
-its imbalance reached -1.20 dB and its phase 191 deg; M1, M2 and M2c were
-redrawn with their source and drain stripes facing over a fifth of the
-finger, and a 16 fF trim on outp centres the balance over the corners. The
-extracted core has 0.6 dB more gain than the schematic and 0.35 dB less noise
-at tt, while its wiring costs 1.4 dB of S11 (rfin carries 45 fF against the
-20 fF estimated). Its RF devices are simulated finger by finger with the drawn
-junction areas, which signoff's documentation says gives up to 20 percent
-more gate capacitance and less gate resistance; the gain and noise
-differences were not taken apart further.
+### Split netlist
 
-The imbalance under mismatch misses in two samples of 80 (ss_cold sample 16,
--1.04 dB, and ff_cold, +1.02 dB) and the phase in one (ss_hot sample 16,
-190.8 deg). The balance spreads 0.75 dB over the nominal corners and about
-0.3 dB of sigma over the samples. Every capacitance on the output side moves
-the phase and the imbalance along nearly one line, so a trim trades one row
-for the other; the attempts are in `doc/failures.rst`.
+Magic extracts M1, M2 and M2c one finger an instance, and the kit's RF model
+adds its gate resistance offset once an instance, so that netlist carries a
+fraction of the drawn devices' gate resistance. The rows above are judged on
+the regrouped netlist (`scripts/regroup.py`), in which each multi-finger
+device of the schematic is one instance again and every extracted capacitor
+stays. For comparison, the split netlist of the same layout gives (`signoff
+sim` of the ac and noise benches on this tree with a scratch copy of the
+configuration that names `build/extracted/lna_core.spice`, nominal sample):
 
-startup_time misses at ss_hot only. There the servo's gate line sits at vss,
-so OUTP falls faster than vdd over the last tenth of the ramp, and M1's drain
-conductance moves I1 (line sensitivity 0.40). Lowering vb1 enough to hold I1
-would cost 0.3 dB of NF (see `doc/failures.rst`), and NF comes first.
+| Row | tt | ss_hot | ss_cold | ss_hot_bcs | ff_cold |
+|---|---|---|---|---|---|
+| nf (dB) | 6.28 | 7.27 | 5.38 | 7.18 | 5.67 |
+| gain (dB) | 14.64 | 14.12 | 14.78 | 15.41 | 14.37 |
+| s11 (dB) | -10.80 | -10.59 | -10.74 | -10.19 | -10.74 |
+| imbalance (dB) | +0.70 | +0.68 | +0.64 | +0.88 | +1.23 |
+| phase (deg) | 184.4 | 188.3 | 184.9 | 187.8 | 182.0 |
+
+The split netlist reads about 1 dB higher in imbalance, 7 deg more in phase
+and 0.1 dB lower in NF, with 2.6 to 3.3 dB worse S11, and misses the
+imbalance at ff_cold. The 16 fF trim on outp
+that had centred the balance on it is gone. On the regrouped netlist the
+balance is centred by the CS replica instead, with one of its thirty-two
+units left idle in its slot (`doc/failures.rst` gives the attempts).
+
+### Loops
+
+The loop bench breaks each loop in turn with the other two closed and prints
+its phase margin, unity-gain frequency, low-frequency loop gain and the
+distance of the loop amplifier's output from the nearer rail. From the same
+CI run (extracted core, nominal supply):
+
+| Corner | Replica loop | Load servo | icg regulator |
+|---|---|---|---|
+| tt | 85.4 deg, 0.47 MHz, 43.4 dB, 364 mV | 69.2 deg, 4.9 MHz, 31.4 dB, 284 mV | 87.5 deg, 1.09 MHz, 29.7 dB, 425 mV |
+| ss_hot | 85.5 deg, 0.34 MHz, 40.6 dB, 217 mV | 74.8 deg, 2.8 MHz, 25.4 dB, 118 mV | 89.5 deg, 0.71 MHz, 27.1 dB, 398 mV |
+| ss_cold | 87.7 deg, 0.35 MHz, 44.2 dB, 185 mV | 67.0 deg, 5.4 MHz, 33.4 dB, 145 mV | 86.6 deg, 1.14 MHz, 31.7 dB, 496 mV |
+| ss_hot_bcs | 81.3 deg, 0.57 MHz, 38.0 dB, 171 mV | 93.8 deg, 1.5 MHz, 13.6 dB, 34 mV | 89.9 deg, 0.89 MHz, 25.3 dB, 427 mV |
+| ff_cold | 84.8 deg, 0.63 MHz, 43.6 dB, 513 mV | 63.7 deg, 7.7 MHz, 34.9 dB, 444 mV | 86.0 deg, 1.62 MHz, 30.7 dB, 421 mV |
+
+At 0.9 vdd (`signoff sim signoff/maglessbalun.toml loop --at vdd=0.972`, this
+tree, nominal sample) the servo's gate line is 73.7 mV from vss with 23.6 dB
+at tt, 27.9 mV with 13.7 dB at ss_hot and 118.6 mV with 32.2 dB at ff_cold,
+and the regulator keeps 26.5 dB or more. At ss_hot_bcs the servo has no loop
+gain above one there, and at ss_cold the bench gives no figure, because its
+operating point lies 3.5 mV from where the supply ramp ends.
+
+The servo holds its range at every corner at the nominal supply except
+ss_hot_bcs. There the gate line is clamped at vss by design: the loads are
+fully on and their resistance is set by the overdrive alone, the servo's
+loop gain is 13.6 dB, and the ac rows still hold (imbalance -0.18 dB, phase
+180.3 deg, least gain 14.86 dB, S11 -13.22 dB). The bias takes three quarters
+of its resistor in rsil, so that the current rises less at 125 C, and three
+shares of rsil were tried without giving ss_hot_bcs a loop at 0.9 vdd
+(`doc/failures.rst`). The range of 100 mV at 0.9 vdd and a row holding every
+regulating loop at 20 dB stay in `signoff/pending` (servo_range, loop_gain).
+
+startup_time misses at ss_hot_bcs only (36.0 us, line sensitivity 0.44).
+With the gate line clamped, OUTP falls faster than vdd over the last tenth of
+the ramp and M1's drain conductance moves I1. At ss_hot, where the servo now
+keeps its loop, it is 19.6 us.
+
+The sampled imbalance misses in one sample of 100 (ss_cold sample 19,
+-1.002 dB), while the high side reaches +0.94 dB at ff_cold. The nominal
+balance spans -0.41 to +0.36 dB over the corners and the samples add about
+0.3 dB of sigma. Centring it by 0.03 dB does not close the row: the kit
+draws one error an instance in the order of the netlist, so a new extraction
+gives the fixed seeds another set of draws, and with one CS replica unit
+drawn 0.12 um narrower the same 100 samples reached +1.35 dB (attempt 5 in
+`doc/failures.rst`, reverted). At a sigma of 0.3 to 0.4 dB about one sample
+in 20 to 30 falls outside at ss_cold and ff_cold, so the row waits for the
+smaller mismatch of replicas in common centroid with their devices.
 
 ![Gain, S11 and noise figure against frequency, extracted core](doc/plots/band_extracted.png)
 
-The curves come from the sweep bench on the extracted core at the four
-corners, drawn by `make plots` (`scripts/plots.py`, which also draws
-`doc/plots/band_schematic.png` from the schematic). The band of the
-specification is shaded, and each limit is a dashed line.
+The curves come from the sweep bench on the extracted core with its fingers
+regrouped, at the five corners, drawn by `make plots` (`scripts/plots.py`,
+which also draws `doc/plots/band_schematic.png` from the schematic). The band
+of the specification is shaded, and each limit is a dashed line.
 
 ### Operating point
 
-From the diag bench (`make diag`, schematic, nominal sample). The loads' Rdc
-and Rinc come from a 20 uA DC step into each output.
+From the diag bench (`make diag`, schematic, nominal sample, this tree). The
+loads' Rdc and Rinc come from a 20 uA DC step into each output.
 
 | Corner | Supply current (mA) | OUTP, OUTN (V) | Load gate (V) | R1 Rdc, Rinc (ohm) | R1 Rinc/Rdc | R2 Rinc/Rdc | Least VDS - Vdsat, M1 M2 M2c (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 10.49 | 0.983, 0.957 | 0.282 | 170, 284 | 1.67 | 1.79 | 613, 177, 417 |
-| ss_hot | 13.04 | 0.784, 0.749 | 0.049 | 185, 333 | 1.80 | 1.95 | 295, 180, 137 |
-| ss_cold | 6.90 | 0.898, 0.880 | 0.173 | 215, 378 | 1.76 | 1.87 | 623, 135, 455 |
-| ff_cold | 9.12 | 1.157, 1.136 | 0.489 | 149, 231 | 1.56 | 1.67 | 858, 146, 667 |
+| tt | 10.20 | 0.985, 0.972 | 0.284 | 170, 283 | 1.66 | 1.71 | 617, 181, 432 |
+| ss_hot | 9.83 | 0.831, 0.818 | 0.118 | 203, 353 | 1.74 | 1.79 | 424, 189, 227 |
+| ss_cold | 7.90 | 0.883, 0.875 | 0.145 | 199, 350 | 1.76 | 1.80 | 576, 152, 423 |
+| ss_hot_bcs | 13.42 | 0.776, 0.761 | 0.034 | 181, 325 | 1.79 | 1.85 | 326, 173, 155 |
+| ff_cold | 11.16 | 1.137, 1.125 | 0.444 | 133, 209 | 1.56 | 1.62 | 787, 179, 605 |
 
-The replicas sit within 25 mV of their main devices' margins, and the OTA tails
-keep 131 mV or more. R2 reads a higher ratio than R1 because the replica loads
-stand at 16 to 6 units against the main loads' 2.5 to 1, which runs the CS
-stage about 7 percent above the load ratio and trims the balance. At ss_hot
-the gate line is at vss and the ratio is set by the overdrive, not the servo.
+The replicas sit within 20 mV of their main devices' margins, and the OTA
+tails keep 118 mV or more. The sense units run at 0.55 to 0.59 and 1.28 to
+1.38 of the load unit current. R2 reads a higher ratio than R1 because the
+replica loads stand at 31 to 12 units against the main loads' 30 to 12, which
+runs the CS stage about 3 percent above the load ratio and centres the
+balance. At ss_hot_bcs the gate line is 34 mV from vss and the ratio is set
+by the overdrive, not the servo (see Loops).
 
 ## Noise
 
@@ -222,34 +287,40 @@ output noise power at each output. The 50-ohm source is taken at 290 K.
 
 | Source | OUTP | OUTN | OUTP - OUTN |
 |---|---|---|---|
-| 50-ohm source | 11.5 % | 11.9 % | 22.8 % |
-| load R1 | 48.0 % | 0.4 % | 26.8 % |
-| load R2 | 0.0 % | 38.1 % | 19.6 % |
-| CS device M2 | 0.2 % | 34.0 % | 17.2 % |
-| Rb | 3.4 % | 3.5 % | 6.8 % |
-| CG device M1 | 36.8 % | 9.8 % | 5.2 % |
-| cascode M2c | 0.0 % | 2.2 % | 1.4 % |
-| spot noise figure | 9.40 dB | 9.27 dB | 6.41 dB |
+| 50-ohm source | 11.5 % | 11.6 % | 22.5 % |
+| load R1 | 48.0 % | 0.5 % | 28.8 % |
+| load R2 | 0.0 % | 39.1 % | 18.4 % |
+| CS device M2 | 0.2 % | 33.6 % | 15.6 % |
+| Rb | 3.4 % | 3.5 % | 6.7 % |
+| CG device M1 | 36.7 % | 9.4 % | 6.6 % |
+| cascode M2c | 0.0 % | 2.3 % | 1.4 % |
+| spot noise figure | 9.41 dB | 9.35 dB | 6.48 dB |
 
 The cancelling is shown directly by the diag bench (same runs, schematic)
-with a test current across M1 (drain to source) at 4 GHz. Its transfer to OUTP alone is 40.0 dBohm and to OUTP - OUTN
-35.6 dBohm, while the signal gain from rfin rises by 6.3 dB from OUTP to
-OUTP - OUTN, so M1's noise is suppressed by 10.7 dB relative to the signal (9.9
-to 10.9 dB over the four corners). This is inside the 8 to 11 dB that the
-residual (2 Rs / (Rs + Rb))^2 leads one to expect.
+with a test current across M1 (drain to source) at 4 GHz. Its transfer to OUTP alone is 40.3 dBohm and to OUTP - OUTN
+36.5 dBohm, while the signal gain from rfin rises by 5.9 dB from OUTP to
+OUTP - OUTN, so M1's noise is suppressed by 9.7 dB relative to the signal (9.1
+to 9.8 dB over the five corners). The residual (2 Rs / (Rs + Rb))^2, 0.20 at
+Rb = 173 ohm, and the 6 dB by which the signal rises from OUTP to OUTP - OUTN
+lead one to expect about 13 dB. The cancelling itself falls with frequency:
+on the circuit before the bias moved to rsil, the test current's transfer to
+OUTP - OUTN lay 6.2 dB below its transfer to OUTP at 0.5 GHz and 4.4 dB below
+at 4 GHz (diag bench at tt with its frequency moved to 0.5 GHz for one scratch
+run, schematic), as the CS path's lag grows. On this tree it lies 3.8 dB below
+at 4 GHz.
 
 In the plan's terms, F - 1 is (T / 290 K) times the sum of Rs/Rb, the CS
 terms, the load term fnt k(eta) gd0 (1 + 1/n) / (gm1'^2 Rs) and the residual
 CG term. Measured at tt and 4 GHz by the diag bench (schematic), in units of the
-source's own noise, the terms are: loads 2.03 (R1 1.17, R2 0.86), M2 0.75, Rb 0.30, M1 0.23 and M2c
-0.06, for F - 1 = 3.38. The Rb term is the expected Rs/Rb = 0.29. With
-Rinc/Rdc = 1.67 (eta about 0.57, gd0 about 8.2 mS), fnt = 1.85 and gm1' about
-14 mS, the load expression gives 1.7, near the measured 2.03. At ss_hot F - 1
-is 4.17, 1.23 times that at tt, and the loads' share stays at 47 percent.
+source's own noise, the terms are: loads 2.10 (R1 1.28, R2 0.82), M2 0.69, Rb 0.30, M1 0.29 and M2c
+0.06, for F - 1 = 3.45. The Rb term is the expected Rs/Rb = 0.29. With
+Rinc/Rdc = 1.66 (eta about 0.57, gd0 about 8.2 mS), fnt = 1.85 and gm1' about
+14 mS, the load expression gives 1.7, against the measured 2.10. At ss_hot
+F - 1 is 4.62, 1.34 times that at tt, and the loads' share is 49 percent.
 
 The load term is at its floor. gm1' is fixed by the match (gm1' + 1/Rb =
 1/Rs), n = 2.5 by the balance, Rinc1 by the drop that the overdrive allows at
-1.08 V (the servo's gate line is at vss at ss_hot), and a higher Rinc/Rdc buys
+1.08 V (the servo's gate line is clamped at vss at ss_hot_bcs), and a higher Rinc/Rdc buys
 Rinc but raises k(eta)/(1 - eta), while the imbalance rows under mismatch
 limit it. The triode device's noise is fnt k(eta) gd0 Rinc, about 3.5 times
 that of a resistor of the same incremental resistance. Measured once for
@@ -293,10 +364,11 @@ runner have known-answer and bad-input tests (`tests/test_modelfit.py`,
 `tests/test_model_bench.py`), and the compiled model is checked against its
 own equations on a card of round values.
 
-On the extracted core (`signoff run`, this tree) the model's gain is 0.08 to
-0.09 dB below the whole circuit's at every corner, and its IIP3 is -5.4 dBm
-at tt (-2.7 to -6.9 dBm over the corners). The core block's own two-tone run,
-with the outputs unloaded, gives -6.2 dBm at tt. The model bench takes about
+On the extracted core (the CI run at 2fce2ad) the model's gain is 0.12 to
+0.19 dB below the whole circuit's at the five corners, and its IIP3 is
+-5.4 dBm at tt (-2.2 to -6.6 dBm over the corners). The core block's own
+two-tone run, with the outputs unloaded, gives -6.2 dBm at tt (-3.0 to
+-7.6 dBm), so the model reads 0.7 to 1.0 dB higher than the block. The model bench takes about
 a minute a corner.
 
 The planted fault `tests/faults/bias_lines_crossed.patch` crosses icg and ild
@@ -305,7 +377,7 @@ cell, so the model keeps its gain while the whole circuit's falls to 5 to
 9 dB, and model_gain must fail; signoff's faults check confirms it at every
 corner.
 
-`make records` fits the model at the four corners, keeps the cards in
+`make records` fits the model at the five corners, keeps the cards in
 `model/params/` and runs `scripts/records.py`, which simulates the model alone
 (with the mixer loads) and writes `records/band_C.csv` (gain, S11, NF,
 imbalance and phase from 0.5 to 10 GHz), `records/maglessbalun_C.s3p` (the
@@ -313,7 +385,7 @@ three-port S-parameters at 50 ohm, by scikit-rf) and `records/two_tone_C.csv`
 (IIP3 at 4 GHz against tone spacing from 10 to 400 MHz and level from -40 to
 -15 dBm), and the plots `doc/plots/model_band.png` and
 `doc/plots/model_two_tone.png`. These files are generated and committed with
-their generator. The intercept moves with level, from -6.3 dBm at -40 dBm to
+their generator. The intercept moves with level, from -6.2 dBm at -40 dBm to
 -0.3 dBm at -15 dBm per tone at tt, because the softening load is a cubic only
 for small swings; the row's figure is the one at -30 dBm.
 
@@ -332,16 +404,19 @@ The project needs these tools on the machine:
   and scikit-rf among them).
 
 On a fresh machine, one command runs the main job (the drawn core's GDS, then
-every bench of the LNA at tt on the extracted core, and the core bench), and
+every bench of the LNA at tt on the extracted and regrouped core, and the core bench), and
 one passes the tests:
 
     make setup tt
     make setup test
 
 `make layout` writes the core's GDS, `make rules` measures LU.b and the
-wide-metal spacing on it, `make signoff` runs the whole sign-off of every
+wide-metal spacing on it, `make extracted` extracts the core with `signoff
+extract` and regroups its fingers into the schematic's instances
+(`scripts/regroup.py`, which writes `build/regrouped/lna_core.spice`, the
+netlist that every row simulates), `make signoff` runs the whole sign-off of every
 corner and mismatch set, `make diag` the diag, bias and load benches at the
-four corners on the schematic, and `make plots` draws the band plots and the
+five corners on the schematic, and `make plots` draws the band plots and the
 layout picture. `make model` compiles the model to
 `build/model/maglessbalun.osdi`, `make records` writes the model's records,
 `make results` writes the datasheet's tables (`doc/results.rst` and
@@ -351,16 +426,19 @@ signoff` and schematic runs that it starts, and `make datasheet` builds
 layout, runs the rule measurement and `signoff run` on each configuration in
 `signoff/`, and prints `signoff/pending`.
 
-A whole `make signoff` on this tree took 25 min 39 s of wall time on 8 cores
-on the extracted core: 4 corners, 160 mismatch runs, the model bench at four
-corners, and the fault reruns of the start-up and model benches (444 s
-together), then `signoff/lna_core.toml` in under a minute. Before the core
-was drawn, the schematic run took 5 min 42 s. The start-up bench's slow ramp
-holds its step at 50 ns. The whole of `.ci/run` on a clean clone, with an
-empty HOME, took 31 min 28 s on 8 cores (commit 3ad90ef), about 1.5 minutes
-over the 30 minutes aimed at; the model bench and its fault rerun added about
-7 minutes to the previous 24 min 4 s. `signoff/lna_core.toml` ends SIGNOFF
-PASS there and `signoff/maglessbalun.toml` SIGNOFF OPEN.
+The whole of `.ci/run` on a clean clone, with an empty HOME, took 11 min 56 s
+on 8 cores at 2fce2ad, with no other job on the machine, and 15 min 19 s at
+6c2b2e7 (documents only changed, every figure the same). The spec check of
+`signoff/maglessbalun.toml` took 564 s (five corners, 200 mismatch runs of
+the ac and psrr benches, the model bench at each corner) and its fault reruns
+of the start-up and model benches 103 s (706 s and 160 s in the second run); `signoff/lna_core.toml` took under a
+minute. Alone at tt on one thread (`signoff sim`, nominal sample, this tree)
+the start-up bench takes 188 s, the longest, the loop bench 42 s and the
+swept psrr bench 25 s. The start-up bench's slow ramp takes a step of at
+most 0.25 us, which gives the settling times of a 50 ns step within 0.03 us
+at a third of the time. An earlier run at four corners, with the 50 ns step,
+took 31 min 28 s. `signoff/lna_core.toml` ends SIGNOFF PASS and
+`signoff/maglessbalun.toml` SIGNOFF OPEN.
 
 ## Verification
 
@@ -368,8 +446,8 @@ PASS there and `signoff/maglessbalun.toml` SIGNOFF OPEN.
 |---|---|---|
 | ac | .ac 1 to 10 GHz | gain_min_db, s11_max_db, imbalance_db, phase_deg |
 | noise | .noise to OUTP - OUTN, 3.1 to 4.8 GHz | nf_max_db |
-| psrr | .ac at 100 MHz on vdd | psrr_db, and each output's supply gain |
-| loop | .ac with Tian's probe at loopa-loopb and at srva-srvb, each with the other loop closed | pm_loop_deg, pm_srv_deg, pm_deg (the worse) |
+| psrr | .ac at 100 MHz on vdd, and from 100 kHz to 1 GHz | psrr_db and each output's supply gain, psrr_min_db with its frequency and both supply gains there |
+| loop | .ac with Tian's probe at loopa-loopb, srva-srvb and rega-regb, each with the other two closed | margin, unity-gain frequency, low-frequency gain and rail distance of each loop (pm_loop_deg, pm_srv_deg, pm_reg_deg, ...), pm_deg (the worst), gain_min_db, rail_min_mv |
 | startup | .tran from vdd ramps of 1 us and 1 ms, and a reference forced live | settle_us, idd_ratio, line_sensitivity |
 | function | .tran from a vdd ramp, then a 4 GHz tone | gain_db, power_mw |
 | core | .ac of lna_core, extracted, with the schematic bias (`signoff/lna_core.toml`) | gain_db |
@@ -395,7 +473,7 @@ nodesets of the start-up bench): on the extracted core one mismatch sample
 at ff_cold otherwise settled in the bias's dead state. The ac, noise, psrr,
 loop and sweep benches include `benches/live_op.inc`,
 which checks that the operating point is the one that the end of a 40 us
-supply ramp reaches (outp, outn and loopa within 2 mV, and srva as well in the
+supply ramp reaches (outp, outn and loopa within 2 mV, and srva and rega in the
 loop bench), and prints an error and no figure otherwise; a net that is not
 there fails it too (`tests/test_live_op.py`). At ff_cold the start-up bench's
 forced-live reference converges only through ngspice's transient fallback,
@@ -409,7 +487,8 @@ name, so no row reads them and `make diag` runs them with `--schematic`.
 
 The project's own rows `imbalance_mismatch` and `phase_mismatch` in
 `signoff/maglessbalun.toml` judge the imbalance and phase of 20 fixed-seed
-mismatch samples at every corner, as the psrr row does. The planted fault
+mismatch samples at every corner, as the psrr row does, and the stretch row
+`psrr_swept` prints the worst supply rejection of the sweep. The planted fault
 `tests/faults/no_startup.patch` disconnects the start-up injector and must
 fail the startup_level row, and `tests/faults/bias_lines_crossed.patch`
 crosses two bias lines in the top cell and must fail model_gain; signoff's
