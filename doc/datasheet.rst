@@ -16,7 +16,7 @@ every block, and a replica loop sets the CS current from the CG current.
 
 The circuit is hand-written SPICE (``cells/``). lna_core, which holds the two
 stages, the loads with their servo and the replica loop, is drawn by one Magic
-script (``layout/lna_core.tcl``) and every row below is also judged on its
+scripts (``layout/``) and every row below is also judged on its
 extracted netlist. bias_gm stays a schematic. A Verilog-A model
 (``model/maglessbalun.va``) carries the records that are too long for the
 transistors.

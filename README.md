@@ -63,9 +63,10 @@ Gilbert mixer.
 
 ![lna_core as drawn](doc/plots/layout.png)
 
-`layout/lna_core.tcl` draws lna_core in Magic from the kit's device
-generators, one procedure a block, with plain painting for the wires; `make
-layout` runs it and writes `build/gds/lna_core.gds`, in which each block is a
+lna_core is drawn in Magic from the kit's device generators, one file a block
+under `layout/` as in `cells/` (`common.tcl` holds the shared procedures), with
+plain painting for the wires. `layout/lna_core.tcl` places the blocks and
+wires them; `make layout` runs it and writes `build/gds/lna_core.gds`, in which each block is a
 cell of its own. `layout/resistor_layers.py` then adds the EXTBlock and nSD
 layers that Magic leaves out of rppd and rhigh. The core measures 500 by 237
 um, 0.118 mm2 (`lna_core.area_um2` of `signoff run signoff/lna_core.toml`).
