@@ -15,7 +15,7 @@ resistance is about 1.6 times their DC resistance. A constant-gm bias feeds
 every block, and a replica loop sets the CS current from the CG current.
 
 The circuit is hand-written SPICE (``cells/``). lna_core, which holds the two
-stages, the loads with their servo and the replica loop, is drawn by one Magic
+stages, the loads with their servo and the replica loop, is drawn by Magic
 scripts (``layout/``) and every row below is also judged on its
 extracted netlist. bias_gm stays a schematic. A Verilog-A model
 (``model/maglessbalun.va``) carries the records that are too long for the
