@@ -139,6 +139,88 @@ def test_wide10_metal2(tmp_path):
     assert found.worst_um == pytest.approx(0.5, abs=0.002) and not found.passed
 
 
+# the kit's values (Layout Rules, 5.16 and 5.17): width and run to exceed, least space
+KIT = {"M3.wide": ("Metal3", 0.39, 1.0, 0.24), "M4.wide": ("Metal4", 0.39, 1.0, 0.24),
+       "M5.wide": ("Metal5", 0.39, 1.0, 0.24)}
+KIT.update({f"M{n}.wide10": (f"Metal{n}", 10.0, 10.0, 0.6) for n in range(1, 6)})
+STEP = 0.005
+
+
+def failed(path):
+    return [found.rule for found in rules.measure(path, "top") if not found.passed]
+
+
+def kit_case(rule, gap, side="right", width=None, run=None):
+    layer, wider, longer, _ = KIT[rule]
+    width = wider + 1.0 if width is None else width
+    run = longer + 2.0 if run is None else run
+    return neighbours(rules.METALS[layer], width, gap, side, length=run + 4.0, run=run)
+
+
+@pytest.mark.parametrize("side", ["right", "down"])
+@pytest.mark.parametrize("rule", KIT)
+def test_kit_space_just_under_fails(tmp_path, rule, side):
+    gap = KIT[rule][3] - STEP
+    path = write(tmp_path, kit_case(rule, gap, side))
+    found = result(path, rule)
+    assert found.worst_um == pytest.approx(gap, abs=0.001)
+    assert failed(path) == [rule]
+
+
+@pytest.mark.parametrize("side", ["right", "down"])
+@pytest.mark.parametrize("rule", KIT)
+def test_kit_space_just_over_passes(tmp_path, rule, side):
+    gap = KIT[rule][3] + STEP
+    path = write(tmp_path, kit_case(rule, gap, side))
+    found = result(path, rule)
+    assert found.worst_um == pytest.approx(gap, abs=0.001)
+    assert failed(path) == []
+
+
+@pytest.mark.parametrize("rule", KIT)
+def test_kit_width_and_run_just_over_apply(tmp_path, rule):
+    _, wider, longer, limit = KIT[rule]
+    path = write(tmp_path, kit_case(rule, limit - STEP, width=wider + 0.01, run=longer + 0.01))
+    assert result(path, rule).worst_um == pytest.approx(limit - STEP, abs=0.001)
+    assert failed(path) == [rule]
+
+
+@pytest.mark.parametrize("rule", KIT)
+def test_kit_line_at_width_is_not_measured(tmp_path, rule):
+    _, wider, _, limit = KIT[rule]
+    path = write(tmp_path, kit_case(rule, limit - STEP, width=wider))
+    found = result(path, rule)
+    assert found.passed and found.worst_um is None
+    assert failed(path) == []
+
+
+@pytest.mark.parametrize("rule", KIT)
+def test_kit_run_at_length_is_not_measured(tmp_path, rule):
+    _, _, longer, limit = KIT[rule]
+    path = write(tmp_path, kit_case(rule, limit - STEP, run=longer))
+    found = result(path, rule)
+    assert found.passed and found.worst_um is None
+    assert failed(path) == []
+
+
+@pytest.mark.parametrize("rule", KIT)
+def test_kit_script_names_the_rule(tmp_path, rule):
+    found = run_script(write(tmp_path, kit_case(rule, KIT[rule][3] - STEP)), "top")
+    assert found.returncode == 1
+    assert found.stdout.strip().splitlines()[-1] == f"RULES FAIL: {rule}"
+
+
+@pytest.mark.parametrize("left, right", [(0.55, 0.58), (0.58, 0.55)])
+def test_wide10_takes_the_smaller_space(tmp_path, left, right):
+    metal4 = rules.METALS["Metal4"]
+    boxes = neighbours(metal4, 12.0, left, "left", length=20.0) + neighbours(metal4, 12.0, right, "right",
+                                                                              length=20.0)[1:]
+    found = result(write(tmp_path, boxes), "M4.wide10")
+    assert found.worst_um == pytest.approx(min(left, right), abs=0.002)
+    assert not found.passed
+    assert (found.place[0] > 6.0) == (right < left)
+
+
 @pytest.mark.parametrize("gap, holds", [(5.5, True), (4.0, False)])
 def test_topmetal2(tmp_path, gap, holds):
     found = result(write(tmp_path, neighbours(rules.METALS["TopMetal2"], 6.0, gap, "up", length=60.0, narrow=2.0)),
