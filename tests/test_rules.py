@@ -139,7 +139,7 @@ def test_wide10_metal2(tmp_path):
     assert found.worst_um == pytest.approx(0.5, abs=0.002) and not found.passed
 
 
-# the kit's values (Layout Rules, 5.16 and 5.17): width and run to exceed, least space
+# the kit's width and run to exceed and its least space (layout rules 5.16 and 5.17)
 KIT = {"M3.wide": ("Metal3", 0.39, 1.0, 0.24), "M4.wide": ("Metal4", 0.39, 1.0, 0.24),
        "M5.wide": ("Metal5", 0.39, 1.0, 0.24)}
 KIT.update({f"M{n}.wide10": (f"Metal{n}", 10.0, 10.0, 0.6) for n in range(1, 6)})
