@@ -68,3 +68,12 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
     dict lappend ::pins "[cellname list self] $name" [list $x1 $y1 $x2 $y2 $layer]
 }
+
+# a supply stack from metal level bottom to topmetal2 over one rectangle of at
+# least 2 by 2 um: topvia1 0.1 um inside it, topmetal1 0.5 um past it, and
+# topvia2 over the whole rectangle
+proc supply_stack {x1 y1 x2 y2 bottom} {
+    stack $x1 $y1 $x2 $y2 $bottom 6
+    rect via6 $x1 $y1 $x2 $y2
+    rect metal7 $x1 $y1 $x2 $y2
+}

@@ -13,8 +13,10 @@ foreach block {common cg_stage cs_stage triode_load replica_loop} {
     source [file join $here $block.tcl]
 }
 
-# a block placed with its bounding box's lower-left corner at x y; keeps its offset
-proc lna_core_place {block instance x y} {
+# a block placed with its bounding box's lower-left corner at x y; keeps its offset.
+# with base set, the block's own y = 0 goes to y, for blocks whose returns reach
+# below their vss strip to the rail under the core
+proc lna_core_place {block instance x y {base 0}} {
     load $block
     select top cell
     set bounds [box values]
@@ -23,9 +25,15 @@ proc lna_core_place {block instance x y} {
     getcell $block
     identify $instance
     set dx [expr {$x - [lindex $bounds 0]}]
-    set dy [expr {$y - [lindex $bounds 1]}]
+    set dy [expr {$base ? $y : $y - [lindex $bounds 1]}]
+    if {$base} {
+        box values ${x}um ${y}um ${x}um ${y}um
+        select cell $instance
+        move to ${x}um [expr {$y + [lindex $bounds 1]}]um
+        select clear
+    }
     dict set ::placed $instance [list $block $dx $dy \
-        [expr {$x + [lindex $bounds 2] - [lindex $bounds 0]}] [expr {$y + [lindex $bounds 3] - [lindex $bounds 1]}]]
+        [expr {$x + [lindex $bounds 2] - [lindex $bounds 0]}] [expr {$dy + [lindex $bounds 3]}]]
 }
 
 # a placed block's port, in the core's coordinates
@@ -80,7 +88,7 @@ proc lna_core {} {
     set channel 6.0
     lna_core_place triode_load xload [expr {($outp_x + $outn_x) / 2.0 - $load_middle}] [expr {$stages + $channel}]
     set replica_x [expr {[lna_core_right xcs] + 10.0}]
-    lna_core_place replica_loop xrep $replica_x 0
+    lna_core_place replica_loop xrep $replica_x 0 1
     set top [expr {max([lna_core_top xload], [lna_core_top xrep])}]
     set right [lna_core_right xrep]
 
@@ -90,7 +98,29 @@ proc lna_core {} {
     rect metal2 -4.0 $y1 $x1 $y2
     rect metal2 -4.0 0 -2.0 $y2
     rect metal2 -4.0 0 0 2.0
-    pin vss metal2 -4.0 0 -2.0 2.0
+
+    # vss rail in topmetal2 under the core, 6 um for the 10 mA of the stages and
+    # replicas; stacks from the metal2 strip every 10 um, clear of rfin, vb1 and
+    # the replica block, which has its own
+    rect metal7 -4.0 -7.0 $right -1.0
+    for {set x -4.0} {$x < $right - 2.0} {set x [expr {$x + 10.0}]} {
+        set clear 1
+        foreach {k1 k2} {137.5 141.0 154.5 187.5 270.5 306.0} {
+            if {$x + 2.0 > $k1 - 0.5 && $x < $k2 + 0.5} {set clear 0}
+        }
+        if {$clear} {
+            rect metal2 $x -3.2 [expr {$x + 2.0}] 0
+            supply_stack $x -3.2 [expr {$x + 2.0}] -1.2 2
+        }
+    }
+    pin vss metal7 [expr {$right / 2.0 - 5.0}] -7.0 [expr {$right / 2.0 + 5.0}] -5.0
+
+    # the load block's returns down to the rail in topmetal2, from its vss strip
+    # beside the metal5 link at 124 um in the block
+    lassign [lna_core_port xload vss] x1 y1
+    set x [expr {$x1 + 121.0}]
+    supply_stack $x $y1 [expr {$x + 2.0}] [expr {$y1 + 2.0}] 2
+    rect metal7 $x -7.0 [expr {$x + 2.4}] [expr {$y1 + 2.0}]
 
     # vdd: one rail along the top, over the load's strip and down to the replica's
     lassign [lna_core_port xload vdd] x1 y1 x2 y2
@@ -98,7 +128,18 @@ proc lna_core {} {
     lassign [lna_core_port xrep vdd] x1 y1 x2 y2
     rect metal2 [expr {$right - 2.0}] $y1 $right $top
     rect metal2 $x1 $y1 [expr {$x1 + 2.0}] $top
-    pin vdd metal2 [expr {$right - 2.0}] [expr {$top - 2.0}] $right $top
+
+    # vdd rail in topmetal2 over the top edge, where the load array's trunk
+    # arrives; the metal2 rail joins it by stacks above the blocks
+    rect metal7 [lindex [lna_core_port xload vdd] 0] [expr {$top - 4.0}] $right [expr {$top + 2.5}]
+    foreach x [list [expr {$right - 12.0}] [expr {$right - 52.0}]] {
+        rect metal2 $x $top [expr {$x + 2.0}] [expr {$top + 2.5}]
+        supply_stack $x [expr {$top + 0.5}] [expr {$x + 2.0}] [expr {$top + 2.5}] 2
+    }
+    lassign [lna_core_centre [lna_core_port xload outp]] xp
+    lassign [lna_core_centre [lna_core_port xload outn]] xn
+    set x [expr {($xp + $xn) / 2.0}]
+    pin vdd metal7 [expr {$x - 5.0}] [expr {$top + 0.5}] [expr {$x + 5.0}] [expr {$top + 2.5}]
 
     # rfin: the two stage pins joined, and taken down to the bottom edge
     lassign [lna_core_port xcg rfin] x1 y1

@@ -102,6 +102,13 @@ proc replica_loop {} {
     replica_loop_via via3 $xloopb 4.0
     pin loopb metal3 [expr {$width - 1.5}] 3.5 $width 4.5
     replica_loop_via via3 $tvss $yvss
+
+    # the cs replica's 1.6 mA (2.3 mA at ff, 1.08 V, 125 C) straight down to the
+    # vss rail under the core, on three 1 um metal3 drops
+    foreach x [list [expr {$cx - 5.0}] $cx [expr {$cx + 5.0}]] {
+        rect metal3 [expr {$x - 0.5}] -3.2 [expr {$x + 0.5}] $yvss
+        supply_stack [expr {$x - 1.0}] -3.2 [expr {$x + 1.0}] -1.2 3
+    }
     set ym2r $cy
     set xm2r $cx
 
@@ -144,6 +151,11 @@ proc replica_loop {} {
         rect via2 [expr {$x - 0.3}] [expr {$ybot - 0.145}] [expr {$x + 0.3}] [expr {$ybot + 0.145}]
     }
     replica_loop_via via3 $tvss $ybot
+
+    # rb's 1.3 mA (1.8 mA at ff, 1.08 V, 125 C) down to the vss rail in metal5
+    stack [expr {$cx - 0.5}] [expr {$ybot - 0.3}] [expr {$cx + 0.5}] [expr {$ybot + 0.3}] 3 5
+    rect metal5 [expr {$cx - 1.2}] -3.2 [expr {$cx + 1.2}] [expr {$ybot + 0.3}]
+    supply_stack [expr {$cx - 1.2}] -3.2 [expr {$cx + 1.2}] -1.2 5
     set xrb $cx
 
     # cg replica with dummies
@@ -316,9 +328,10 @@ proc replica_loop {} {
     pin loopa metal3 0 30.0 [expr {$tloopa + 0.4}] 31.0
 
     # left edge pins and trunks
-    replica_loop_trunk $tvss 0.6 144.0
+    replica_loop_trunk $tvss -3.2 144.0
     replica_loop_via via2 $tvss 1.0
     replica_loop_via via3 $tvss 1.0
+    supply_stack [expr {$tvss - 1.0}] -3.2 [expr {$tvss + 1.0}] -1.2 4
     rect metal3 [expr {$tvss - 0.4}] 0.6 [expr {$tvss + 0.4}] 1.4
     replica_loop_trunk $tvb1 8.0 [expr {$yvb1 + 0.25}]
     replica_loop_via via3 $tvb1 8.5

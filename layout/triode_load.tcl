@@ -117,7 +117,34 @@ proc triode_load_array {ax ay} {
     foreach x [list [expr {$ax - 1.5}] [expr {$right + 0.5}]] {
         triode_load_rect metal1 $x $ay [expr {$x + 1.0}] [expr {$ay + 3 * $rowpitch + 0.8}]
     }
-    return [list $width [expr {4 * $rowpitch}] [array get join]]
+
+    # vdd grid over the live rows
+    # units carry up to 0.18 mA at ff, 1.08 V, 125 C, so a stack every other slot
+    # takes two units (0.36 mA on four via1 to via4 cuts and one topvia1), clear of
+    # the output straps and the gate line join
+    set keepout [list [expr {$centre - 4.0}] [expr {$centre - 2.0}] [expr {$centre + 2.0}] [expr {$centre + 4.0}] \
+        [expr {$right - $pitch - 1.2}] [expr {$right - $pitch - 0.6}]]
+    foreach r {1 2} {
+        set yb [expr {$ay + $r * $rowpitch}]
+        for {set s 0} {$s < $slots} {incr s 2} {
+            set cx [expr {$ax + $s * $pitch + 0.715}]
+            set clear 1
+            foreach {k1 k2} $keepout {
+                if {$cx + 0.45 > $k1 - 0.3 && $cx - 0.45 < $k2 + 0.3} {set clear 0}
+            }
+            if {$clear} {
+                stack [expr {$cx - 0.45}] [expr {$yb - 0.05}] [expr {$cx + 0.45}] [expr {$yb + 0.85}] 1 6
+            }
+        }
+        # topmetal1 row strap, 3 um for a row's 8 mA at 7.5 mA/um
+        triode_load_rect metal6 [expr {$ax - 1.5}] [expr {$yb - 1.1}] [expr {$right + 1.5}] [expr {$yb + 1.9}]
+        for {set x [expr {$ax}]} {$x < $right - 2.0} {set x [expr {$x + 5.0}]} {
+            triode_load_rect via6 $x [expr {$yb - 0.6}] [expr {$x + 2.0}] [expr {$yb + 1.4}]
+        }
+    }
+    # topmetal2 plate over both live rows, the array's 15 mA spread over 70 um
+    triode_load_rect metal7 [expr {$ax - 1.5}] [expr {$ay + $rowpitch - 1.1}] [expr {$right + 1.5}] [expr {$ay + 2 * $rowpitch + 1.9}]
+    return [list $width [expr {4 * $rowpitch}] [array get join] [expr {$ay + 2 * $rowpitch + 1.9}]]
 }
 
 # servo devices: lower-left at x, diffusion bottom at yd0
@@ -261,9 +288,13 @@ proc triode_load {} {
     set ay 4.0
 
     # load array
-    lassign [triode_load_array $ax $ay] arraywidth arrayheight joins
+    lassign [triode_load_array $ax $ay] arraywidth arrayheight joins plate
     set centre [expr {$ax + $arraywidth / 2.0}]
     set right [expr {$ax + $arraywidth}]
+
+    # vdd trunk in topmetal2 from the array's plate to the top edge, 12 um for
+    # 15 mA at 1 mA/um with room, 0.12 ohm
+    triode_load_rect metal7 [expr {$centre - 6.0}] [expr {$plate - 1.0}] [expr {$centre + 6.0}] $height
     pin outp metal3 [expr {$centre - 4.0}] 0 [expr {$centre - 2.0}] 1.0
     pin outn metal3 [expr {$centre + 2.0}] 0 [expr {$centre + 4.0}] 1.0
 

@@ -95,12 +95,12 @@ The picture is drawn by `scripts/layout_png.py` (`make plots`).
 
 `signoff run signoff/lna_core.toml` finds no DRC error in the kit's deck,
 matches LVS, and extracts the core (C only) for every row of both
-configurations. The planted fault `tests/faults/r2_unit_left_out.patch` types
-one outn slot of the load array's pattern as a dummy, which leaves four R2
-units out and ties the dummies' gates to vdd. LVS fails on it (signoff's
-faults check), but through the short from vdd to srvb that the dummies' gate
-metal makes on the live gate line, not through the missing units. The
-redrawn core will make it fail for the reason it plants.
+configurations. The planted fault `tests/faults/r2_units_removed.patch` leaves
+one R2 slot of the load array's pattern empty in both live rows, so four R2
+units are missing while the gate line, the vdd bus and the drain tracks run
+past the gap as before. LVS fails on it for that reason alone: signoff's
+faults check reports xload/xl2 as W=60 L=0.13 in the schematic and W=52 in
+the layout, with no net shorted or opened.
 
 `layout/rules.py` (`make rules`, in CI) measures two of the kit's rules on the
 drawn core: every point of N+ active outside a well within 20 um of a
@@ -113,10 +113,16 @@ um). On the core as committed the worst tie distance is 10.8 um, the least
 wide-line spaces are 0.240 um on Metal1, 0.245 um on Metal2, 0.350 um on
 Metal3, 0.400 um on Metal4 and 0.600 um on Metal5 (also the worst of the 10 um
 rule, at its limit), and there is no TopMetal2. `tests/test_rules.py` writes
-small layouts that hold and break LU.b, the Metal1 space, the Metal2 space
-beside two neighbours, the 10 um rule on Metal2 alone, and the TopMetal2 rule
-by a known distance, and checks a missing, garbled or cell-less layout. No
-test covers Metal3 to Metal5 or the 10 um rule on the other metals.
+small layouts with KLayout into a temporary folder and measures them: LU.b on
+four sides, two N+ areas in both orders, a tie with no contact and N+ inside a
+well; the wide-line space on Metal1 on four sides and on Metal2 beside two
+neighbours in both orders, a narrow line, a short run and a partial run; the
+wide-line space on Metal3 to Metal5 and the 10 um rule on Metal1 to Metal5,
+vertical and horizontal, 5 nm under and over each space and 0.01 um past each
+width and run threshold (never exactly at one); the 10 um rule beside two
+neighbours in both orders on Metal4, and a Metal2 line that passes the 0.39 um
+rule beside it; TopMetal2 above and below 5 um. A missing, unreadable or
+cell-less layout must exit 2.
 
 Wiring capacitance of the extracted core (`scripts/wiring.py` on the netlist
 of `signoff extract signoff/lna_core.toml`, all capacitors on the net, to
@@ -497,7 +503,7 @@ faults check confirms both.
 
 The drawn core's checks: DRC and LVS by `signoff run
 signoff/lna_core.toml`, with the planted layout fault
-`tests/faults/r2_unit_left_out.patch`, which LVS must fail; the project's
+`tests/faults/r2_units_removed.patch`, which LVS must fail; the project's
 own LU.b and wide-metal measurement `layout/rules.py` (`make rules` in CI),
 with `tests/test_rules.py`; `scripts/wiring.py`, which sums a net's
 capacitors in the extracted netlist, with `tests/test_wiring.py`; and
