@@ -77,3 +77,8 @@ proc supply_stack {x1 y1 x2 y2 bottom} {
     rect via6 $x1 $y1 $x2 $y2
     rect metal7 $x1 $y1 $x2 $y2
 }
+
+# an unlabelled place on a block that the level above wires to, kept in ::pins
+proc mark {name layer x1 y1 x2 y2} {
+    dict lappend ::pins "[cellname list self] $name" [list $x1 $y1 $x2 $y2 $layer]
+}

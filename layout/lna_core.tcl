@@ -100,12 +100,12 @@ proc lna_core {} {
     rect metal2 -4.0 0 0 2.0
 
     # vss rail in topmetal2 under the core, 6 um for the 10 mA of the stages and
-    # replicas; stacks from the metal2 strip every 10 um, clear of rfin, vb1 and
+    # replicas; stacks from the metal2 strip every 5 um, clear of rfin, vb1 and
     # the replica block, which has its own
     rect metal7 -4.0 -7.0 $right -1.0
-    for {set x -4.0} {$x < $right - 2.0} {set x [expr {$x + 10.0}]} {
+    for {set x -4.0} {$x < $right - 2.0} {set x [expr {$x + 5.0}]} {
         set clear 1
-        foreach {k1 k2} {137.5 141.0 154.5 187.5 270.5 306.0} {
+        foreach {k1 k2} {137.5 141.0 157.0 161.4 270.5 306.0} {
             if {$x + 2.0 > $k1 - 0.5 && $x < $k2 + 0.5} {set clear 0}
         }
         if {$clear} {
@@ -115,12 +115,13 @@ proc lna_core {} {
     }
     pin vss metal7 [expr {$right / 2.0 - 5.0}] -7.0 [expr {$right / 2.0 + 5.0}] -5.0
 
-    # the load block's returns down to the rail in topmetal2, from its vss strip
-    # beside the metal5 link at 124 um in the block
-    lassign [lna_core_port xload vss] x1 y1
-    set x [expr {$x1 + 121.0}]
-    supply_stack $x $y1 [expr {$x + 2.0}] [expr {$y1 + 2.0}] 2
-    rect metal7 $x -7.0 [expr {$x + 2.4}] [expr {$y1 + 2.0}]
+    # the load block's returns down to the rail in topmetal2, east of the cs
+    # stage's input caps, whose top plates are rfin
+    lassign [lna_core_port xload vss] x1 y1 x2 y2
+    set x [expr {$x2 + 5.0}]
+    rect metal2 $x2 $y1 [expr {$x + 2.0}] $y2
+    supply_stack $x $y1 [expr {$x + 2.0}] $y2 2
+    rect metal7 $x -7.0 [expr {$x + 2.4}] $y2
 
     # vdd: one rail along the top, over the load's strip and down to the replica's
     lassign [lna_core_port xload vdd] x1 y1 x2 y2
@@ -205,6 +206,19 @@ proc lna_core {} {
         lna_core_wire metal4 1.0 $xt $y $xt $yr
         lna_core_via 3 4 $xt $yr
         lna_core_wire metal3 1.0 $xt $yr $replica_x $yr
+    }
+
+    # replica drain currents from the load array in topmetal2, apart from the
+    # sense lines above; repcs runs lower and turns down first
+    foreach {net dx} {repcs 0.0 repcg 5.3} {
+        lassign [lna_core_port xload ${net}_force] x1 y1 x2 y2
+        lassign [lna_core_port xrep ${net}_force] u1 v1 u2 v2
+        set xt [expr {$u1 + $dx}]
+        rect metal7 $x1 $y1 [expr {$xt + 2.0}] $y2
+        rect metal7 $xt $v1 [expr {$xt + 2.0}] $y2
+        if {$dx > 0} {
+            rect metal7 $u1 $v1 [expr {$xt + 2.0}] $v2
+        }
     }
 
     # vb2 cap to vdd, in the gap above the replica loads

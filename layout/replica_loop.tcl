@@ -118,10 +118,14 @@ proc replica_loop {} {
     foreach y [list [expr {$cy - 8.0}] [expr {$cy - 4.0}]] {
         replica_loop_strap $y [expr {$cx - 2.8}] [expr {$cx + 2.8}] [replica_loop_strips $m2c 0]
     }
+    # drains fed from the load array by their own line in topmetal2; the trunk
+    # at trepcs only senses repcs for the loop's input
     foreach y [list [expr {$cy + 4.0}] [expr {$cy + 8.0}]] {
-        replica_loop_strap $y $trepcs [expr {$cx + 2.8}] [replica_loop_strips $m2c 1]
-        replica_loop_via via3 $trepcs $y
+        replica_loop_strap $y [expr {$cx - 2.8}] [expr {$cx + 5.7}] [replica_loop_strips $m2c 1]
     }
+    set x [expr {$cx + 3.7}]
+    supply_stack $x [expr {$cy + 3.2}] [expr {$x + 2.0}] [expr {$cy + 8.8}] 3
+    mark repcs_force metal7 $x [expr {$cy + 3.2}] [expr {$x + 2.0}] [expr {$cy + 8.8}]
     foreach x [list [expr {$cx - 1.8}] [expr {$cx + 1.8}]] {
         replica_loop_trunk $x [expr {$ycas - 0.4}] [expr {$cy - 3.6}]
         foreach y [list $ycas [expr {$cy - 8.0}] [expr {$cy - 4.0}]] {
@@ -153,7 +157,7 @@ proc replica_loop {} {
     replica_loop_via via3 $tvss $ybot
 
     # rb's 1.3 mA (1.8 mA at ff, 1.08 V, 125 C) down to the vss rail in metal5
-    stack [expr {$cx - 0.5}] [expr {$ybot - 0.3}] [expr {$cx + 0.5}] [expr {$ybot + 0.3}] 3 5
+    stack [expr {$cx - 1.2}] [expr {$ybot - 0.6}] [expr {$cx + 1.2}] [expr {$ybot + 0.6}] 3 5
     rect metal5 [expr {$cx - 1.2}] -3.2 [expr {$cx + 1.2}] [expr {$ybot + 0.3}]
     supply_stack [expr {$cx - 1.2}] -3.2 [expr {$cx + 1.2}] -1.2 5
     set xrb $cx
@@ -173,10 +177,13 @@ proc replica_loop {} {
     foreach y [list [expr {$cy - 3.3}] [expr {$cy - 0.7}]] {
         replica_loop_strap $y [expr {$cx - 3.2}] [expr {$cx + 3.2}] [replica_loop_strips $m1r 0] 0.6
     }
+    # drains fed as the cs replica's, with the stack clear of its line
     foreach y [list [expr {$cy + 1.2}] [expr {$cy + 3.2}]] {
-        replica_loop_strap $y $trepcg [expr {$cx + 3.2}] [replica_loop_strips $m1r 1]
-        replica_loop_via via3 $trepcg $y
+        replica_loop_strap $y [expr {$cx - 3.2}] [expr {$cx + 10.7}] [replica_loop_strips $m1r 1]
     }
+    set x [expr {$cx + 8.7}]
+    supply_stack $x [expr {$cy + 0.8}] [expr {$x + 2.0}] [expr {$cy + 3.6}] 3
+    mark repcg_force metal7 $x [expr {$cy + 0.8}] [expr {$x + 2.0}] [expr {$cy + 3.6}]
     foreach x [list [expr {$cx - 1.6}] [expr {$cx + 1.6}]] {
         rect via2 [expr {$x - 0.3}] [expr {$ysrcg - 0.145}] [expr {$x + 0.3}] [expr {$ysrcg + 0.145}]
         rect metal3 [expr {$x - 0.4}] [expr {$ysrcg - 0.3}] [expr {$x + 0.4}] [expr {$ysrcg + 0.3}]
@@ -339,10 +346,10 @@ proc replica_loop {} {
     replica_loop_trunk $tvb2 10.0 [expr {$yvb2 + 0.25}]
     replica_loop_via via3 $tvb2 10.5
     pin vb2 metal3 0 10.0 [expr {$tvb2 + 0.4}] 11.0
-    replica_loop_trunk $trepcs 36.5 176.0
+    replica_loop_trunk $trepcs 80.0 176.0
     replica_loop_via via3 $trepcs 175.5
     pin repcs metal3 0 175.0 [expr {$trepcs + 0.4}] 176.0
-    replica_loop_trunk $trepcg 65.5 179.0
+    replica_loop_trunk $trepcg 80.0 179.0
     replica_loop_via via3 $trepcg 178.5
     pin repcg metal3 0 178.0 [expr {$trepcg + 0.4}] 179.0
 

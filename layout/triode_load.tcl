@@ -16,7 +16,7 @@ proc triode_load_array {ax ay} {
     set row "X${half}EFBFE[string reverse $half]X"
     set slots [string length $row]
     set rowpitch 9.85
-    set track(A) {1.1 1.7}
+    set track(A) {1.5 2.1}
     set track(C) {2.7 3.0}
     set track(D) {3.3 3.6}
     set track(E) {3.9 4.2}
@@ -103,6 +103,29 @@ proc triode_load_array {ax ay} {
         set join($group) [list $x [expr {$ay + $rowpitch * 2 + $t2}]]
         set x [expr {$x + 1.6}]
     }
+    # sense taps of the replica tracks on the top live row, where the track
+    # sits at the mean of its units' drains: 0.42 of the way from the join,
+    # for a line fed at one end and loaded evenly along it
+    set yb [expr {$ay + 2 * $rowpitch}]
+    foreach {group offset} {C 5.0 D 6.0} {
+        lassign $track($group) t1 t2
+        set x [expr {$centre + $offset}]
+        triode_load_rect via2 [expr {$x - 0.2}] [expr {$yb + $t1}] [expr {$x + 0.2}] [expr {$yb + $t2}]
+        set tap($group) [list $x [expr {$yb + $t1}]]
+    }
+
+    # replica currents leave the joins for the replicas in topmetal2, so that
+    # the lines to the loop's inputs carry none; up to 2.5 mA on repcs at
+    # ff, 1.08 V, 125 C, on a 0.8 um metal4 jumper each and a 2 um stack
+    foreach {group y1} {D 18.0 C 22.7} {
+        set x [lindex [set join($group)] 0]
+        set yj [expr {$ay + $y1 - 4.0}]
+        triode_load_rect via3 $x [expr {$yj + 0.6}] [expr {$x + 0.8}] [expr {$yj + 1.4}]
+        triode_load_rect metal4 $x [expr {$yj + 0.6}] [expr {$right + 12.5}] [expr {$yj + 1.4}]
+        supply_stack [expr {$right + 10.5}] $yj [expr {$right + 12.5}] [expr {$yj + 2.0}] 4
+        mark [expr {$group eq "C" ? "repcg_force" : "repcs_force"}] metal7 [expr {$right + 10.5}] $yj [expr {$right + 12.5}] [expr {$yj + 2.0}]
+    }
+
     # gate lines joined above the last live unit
     set x [expr {$right - $pitch - 1.2}]
     triode_load_rect metal3 $x [expr {$ay + $rowpitch + 9.15}] [expr {$x + 0.6}] [expr {$ay + $rowpitch * 4}]
@@ -130,21 +153,21 @@ proc triode_load_array {ax ay} {
             set cx [expr {$ax + $s * $pitch + 0.715}]
             set clear 1
             foreach {k1 k2} $keepout {
-                if {$cx + 0.45 > $k1 - 0.3 && $cx - 0.45 < $k2 + 0.3} {set clear 0}
+                if {$cx + 0.45 > $k1 - 1.0 && $cx - 0.45 < $k2 + 1.0} {set clear 0}
             }
             if {$clear} {
                 stack [expr {$cx - 0.45}] [expr {$yb - 0.05}] [expr {$cx + 0.45}] [expr {$yb + 0.85}] 1 6
             }
         }
         # topmetal1 row strap, 3 um for a row's 8 mA at 7.5 mA/um
-        triode_load_rect metal6 [expr {$ax - 1.5}] [expr {$yb - 1.1}] [expr {$right + 1.5}] [expr {$yb + 1.9}]
+        triode_load_rect metal6 [expr {$ax - 1.5}] [expr {$yb - 1.6}] [expr {$right + 1.5}] [expr {$yb + 1.4}]
         for {set x [expr {$ax}]} {$x < $right - 2.0} {set x [expr {$x + 5.0}]} {
-            triode_load_rect via6 $x [expr {$yb - 0.6}] [expr {$x + 2.0}] [expr {$yb + 1.4}]
+            triode_load_rect via6 $x [expr {$yb - 1.1}] [expr {$x + 2.0}] [expr {$yb + 0.9}]
         }
     }
     # topmetal2 plate over both live rows, the array's 15 mA spread over 70 um
-    triode_load_rect metal7 [expr {$ax - 1.5}] [expr {$ay + $rowpitch - 1.1}] [expr {$right + 1.5}] [expr {$ay + 2 * $rowpitch + 1.9}]
-    return [list $width [expr {4 * $rowpitch}] [array get join] [expr {$ay + 2 * $rowpitch + 1.9}]]
+    triode_load_rect metal7 [expr {$ax - 1.5}] [expr {$ay + $rowpitch - 1.6}] [expr {$right + 1.5}] [expr {$ay + 2 * $rowpitch + 1.4}]
+    return [list $width [expr {4 * $rowpitch}] [array get join] [expr {$ay + 2 * $rowpitch + 1.4}] [array get tap]]
 }
 
 # servo devices: lower-left at x, diffusion bottom at yd0
@@ -288,7 +311,7 @@ proc triode_load {} {
     set ay 4.0
 
     # load array
-    lassign [triode_load_array $ax $ay] arraywidth arrayheight joins plate
+    lassign [triode_load_array $ax $ay] arraywidth arrayheight joins plate taps
     set centre [expr {$ax + $arraywidth / 2.0}]
     set right [expr {$ax + $arraywidth}]
 
@@ -311,10 +334,15 @@ proc triode_load {} {
     }
     # array to channel 0
     array set join $joins
-    foreach {group net} {C repcg D repcs E sensea F senseb G srvb} {
+    foreach {group net} {E sensea F senseb G srvb} {
         lassign $join($group) x y
         set x [expr {$x + ($group eq "G" ? 0.3 : 0.4)}]
         triode_load_drop $net 0 $x [expr {$y - 0.4}]
+    }
+    array set tap $taps
+    foreach {group net} {C repcg D repcs} {
+        lassign $tap($group) x y
+        triode_load_drop $net 0 $x $y
     }
     triode_load_stack 1 3 [expr {$right + 0.5}] [expr {$ay + 29.55}] [expr {$right + 1.5}] [expr {$ay + 30.35}]
     triode_load_drop vdd 0 [expr {$right + 1.0}] [expr {$ay + 29.55}]
