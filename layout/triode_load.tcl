@@ -103,11 +103,12 @@ proc triode_load_array {ax ay} {
         set join($group) [list $x [expr {$ay + $rowpitch * 2 + $t2}]]
         set x [expr {$x + 1.6}]
     }
-    # sense taps of the replica tracks on the top live row, where the track
-    # sits at the mean of its units' drains: 0.42 of the way from the join,
-    # for a line fed at one end and loaded evenly along it
+    # sense taps on the top live row: the replica tracks where the track sits
+    # at the mean of its units' drains, 0.42 of the way from the join for a
+    # line fed at one end and loaded evenly, and the servo's sense tracks at
+    # their units in the middle of the row
     set yb [expr {$ay + 2 * $rowpitch}]
-    foreach {group offset} {C 5.0 D 6.0} {
+    foreach {group offset} {C 5.0 D 6.0 E -0.8 F 0.8} {
         lassign $track($group) t1 t2
         set x [expr {$centre + $offset}]
         triode_load_rect via2 [expr {$x - 0.2}] [expr {$yb + $t1}] [expr {$x + 0.2}] [expr {$yb + $t2}]
@@ -323,12 +324,12 @@ proc triode_load {} {
 
     # channels: base and buses from the bottom
     foreach {channel base nets} {
-        0 37.5 {repcg vss repcs vdd srvb sensea senseb}
+        0 37.5 {repcg vss repcs vdd srvb sensea senseb sensea_k senseb_k}
         1 51.2 {ild sinka sinkb sensea senseb}
         2 61.3 {tail srva mirror first starve either vss}
-        3 75.0 {iserv sensea tap senseb starve vdd mirror first srva}
-        4 90.3 {first sensea vss vdd tap mirror starve}
-        5 104.6 {vdd tap senseb zero srva srvb}
+        3 75.0 {iserv sensea_k tap senseb_k starve vdd mirror first srva}
+        4 90.3 {first sensea_k vss vdd tap mirror starve}
+        5 104.6 {vdd tap senseb_k zero srva srvb}
     } {
         set triode_load_channels($channel) [list [expr {$base + $lift}] $nets]
     }
@@ -340,7 +341,7 @@ proc triode_load {} {
         triode_load_drop $net 0 $x [expr {$y - 0.4}]
     }
     array set tap $taps
-    foreach {group net} {C repcg D repcs} {
+    foreach {group net} {C repcg D repcs E sensea_k F senseb_k} {
         lassign $tap($group) x y
         triode_load_drop $net 0 $x $y
     }
@@ -456,7 +457,7 @@ proc triode_load {} {
     set gy [triode_load_gate $xtd $xtdx]
     triode_load_rect metal3 [expr {$xtdx - 0.2}] [expr {$yd0 - 1.85}] [expr {$xtdx + 0.2}] $gy
     triode_load_drop iserv 3 $xtdx $gy
-    foreach {dev net} [list $xin1 sensea $xin2 tap $xsense senseb $xsensea sensea $xstarve starve] {
+    foreach {dev net} [list $xin1 sensea_k $xin2 tap $xsense senseb_k $xsensea sensea_k $xstarve starve] {
         set x [dict get $dev cx]
         triode_load_drop $net 3 $x [triode_load_gate $dev $x]
     }
@@ -490,7 +491,7 @@ proc triode_load {} {
         }
     }
     triode_load_drop first 4 [dict get $xdrive cx] [triode_load_gate $xdrive [dict get $xdrive cx]]
-    triode_load_drop sensea 4 [dict get $xclamp cx] [triode_load_gate $xclamp [dict get $xclamp cx]]
+    triode_load_drop sensea_k 4 [dict get $xclamp cx] [triode_load_gate $xclamp [dict get $xclamp cx]]
 
     # divider row: eighteen rhigh units with shared rings, then xrz; weak pmos pulls beside
     set yr [expr {95.0 + $lift}]
@@ -524,7 +525,7 @@ proc triode_load {} {
     triode_load_rect metal3 [expr {$x - 0.2}] [expr {$bottom - 0.37}] [expr {$x + 0.2}] [expr {$yr + 8.0}]
     triode_load_drop tap 5 $x [expr {$yr + 7.6}]
     triode_load_stack 2 3 [expr {$rx(18) - 0.2}] $top(18) [expr {$rx(18) + 0.2}] [expr {$top(18) + 0.37}]
-    triode_load_drop senseb 5 $rx(18) $top(18)
+    triode_load_drop senseb_k 5 $rx(18) $top(18)
     lassign [device xrz rhigh 44.0 $yr w 0.5 l 6 bar 0] x1 y1 x2 y2
     set cx [expr {($x1 + $x2) / 2.0}]
     triode_load_rect metal1 [expr {$cx - 0.89}] [expr {$yr - 0.6}] [expr {$cx + 0.89}] [expr {$yr + 0.1}]
@@ -552,7 +553,7 @@ proc triode_load {} {
     # capacitors: top plate by a topmetal1 strap down to the channel, bottom plate by metal5
     set yc [expr {111.5 + $lift}]
     foreach {name x w topnet bottomnet} {xcg 2.0 28.3 srvb vdd xcg_2 34.0 28.3 srvb vdd xcc 66.0 26 zero srva
-                                         xct 96.0 9.5 vdd tap xcs 110.0 6 tap senseb} {
+                                         xct 96.0 9.5 vdd tap xcs 110.0 6 tap senseb_k} {
         lassign [device $name cap_cmim $x $yc w $w l $w] x1 y1 x2 y2
         set cx [expr {($x1 + $x2) / 2.0}]
         set cy [expr {($y1 + $y2) / 2.0}]
@@ -577,7 +578,7 @@ proc triode_load {} {
 
     # links between channels in metal5, pins on the right edge
     set x 124.0
-    foreach net {vss vdd sensea senseb srvb starve mirror first srva tap} {
+    foreach net {vss vdd sensea senseb srvb starve mirror first srva tap sensea_k senseb_k} {
         set ys {}
         foreach channel {0 1 2 3 4 5} {
             if {[info exists triode_load_extent($channel,$net)]} {
