@@ -95,6 +95,16 @@ proc cg_stage {} {
         set ux [expr {$px + $pitch * $unit}]
         rect metal1 [expr {$ux + 0.5}] $top [expr {$ux + 1.5}] 9.6
     }
+    # rb's return, 1.3 mA at tt and 2.2 mA at ff, 1.08 V, 125 C, straight down
+    # from each unit's end to the vss strip on a 1 um metal3 drop; the ring's
+    # 0.6 um metal1 would carry 0.3 mA
+    foreach unit {1 4 7} {
+        set ux [expr {$px + $pitch * $unit}]
+        stack [expr {$ux + 0.5}] 9.6 [expr {$ux + 1.5}] 10.15 1 3
+        rect metal3 [expr {$ux + 0.5}] 1.5 [expr {$ux + 1.5}] 10.15
+        rect via2 [expr {$ux + 0.5}] 1.6 [expr {$ux + 1.5}] 2.3
+        rect metal2 [expr {$ux + 0.5}] 1.6 [expr {$ux + 1.5}] 2.5
+    }
     foreach unit {2 3 5} {
         set ux [expr {$px + $pitch * $unit}]
         rect metal1 [expr {$ux + 0.02}] $top [expr {$ux + 1.98}] 9.34
