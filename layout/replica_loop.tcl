@@ -156,14 +156,15 @@ proc replica_loop {} {
     }
     replica_loop_via via3 $tvss $ybot
 
-    # rb's 1.3 mA (1.8 mA at ff, 1.08 V, 125 C) down to the vss rail in metal5,
-    # from a strip under its ends with a via2 array the length of the row
+    # rb's 1.3 mA (1.8 mA at ff, 1.08 V, 125 C) down to the vss rail on 5 um of
+    # metal5, from a strip under its ends with a via2 array the length of the row
     rect metal2 [expr {$cx - 3.63}] [expr {$ybot - 1.0}] [expr {$cx + 3.63}] [expr {$ybot + 0.185}]
     rect metal3 [expr {$cx - 3.63}] [expr {$ybot - 1.0}] [expr {$cx + 3.63}] [expr {$ybot + 0.3}]
     rect via2 [expr {$cx - 3.5}] [expr {$ybot - 0.9}] [expr {$cx + 3.5}] [expr {$ybot - 0.3}]
     stack [expr {$cx - 1.2}] [expr {$ybot - 0.6}] [expr {$cx + 1.2}] [expr {$ybot + 0.6}] 3 5
-    rect metal5 [expr {$cx - 1.2}] -3.2 [expr {$cx + 1.2}] [expr {$ybot + 0.3}]
-    supply_stack [expr {$cx - 1.2}] -3.2 [expr {$cx + 1.2}] -1.2 5
+    rect metal5 [expr {$cx - 2.5}] -3.2 [expr {$cx + 2.5}] [expr {$ybot + 0.3}]
+    supply_stack [expr {$cx - 2.5}] -3.2 [expr {$cx + 2.5}] -1.2 5
+    rect metal6 [expr {$xm2r - 6.5}] -3.7 [expr {$xm2r + 6.5}] -0.7
     set xrb $cx
 
     # cg replica with dummies
