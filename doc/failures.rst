@@ -816,3 +816,59 @@ A flat share of the ripple on vb2 of 0, 0.15, 0.30, 0.45 and 0.60 gave 20.8,
 19.0, 16.1, 13.9 and 12.2 dB, so the 0.31 share that the review asked for
 makes it worse, and with vb1 and vb2 held ideally quiet the bound is 20.8 dB
 at tt, so the remainder is not carried by vb1 or vb2. No change was kept, and the stretch row psrr_swept prints the figure.
+
+Wiring with resistance
+~~~~~~~~~~~~~~~~~~~~~~
+
+The core as first drawn fed the load array's 9 mA through one 0.4 um Metal3
+drop and one via3, and returned the replicas' 3 mA through one via3 and a
+0.8 um Metal4 trunk. On the rc extraction (``signoff/wiring.toml``, whole LNA,
+tt) the core drew 8.0 mA, the worst drops were 367.8 mV on vdd and 96.7 mV on
+vss, and the ac bench gave a gain of 6.6 dB, S11 of -5.8 dB and an imbalance
+of +8.7 dB. The steps below are scratch runs of the ac bench and of the drops
+bench's measurement at tt on the rc extraction, in the order they were made;
+the scratch ac bench gives its imbalance at 3.95 GHz.
+
+1. TopMetal2 rails over and under the core with the pins on them, a TopMetal1
+   strap and a stack every other slot over each live row's vdd bus, and a
+   TopMetal2 plate and trunk from the array to the top rail: 9.0 mA, vdd 8.9
+   mV, vss 49.5 mV (at the CS replica's sources), gain 14.2 to 16.3 dB, S11
+   -11.7 dB, imbalance -0.63 dB.
+2. The CS replica's sources and the Rb replica straight down to the vss rail,
+   and the vdd pin over the trunk: vdd 4.1 mV and vss 14.5 mV, but the
+   imbalance went to +4.5 dB. The replica loop's inputs tapped repcs and
+   repcg part way along the force path from the array, and repcs spread over
+   180 mV between the load units and the replica's drains.
+3. The replica drains fed from the array's joins by their own TopMetal2
+   lines, with the old route left as a sense line that carries no current:
+   +1.45 dB. The sense then read the joins, 19 mV under the mean of the
+   repcs units and 9 mV under that of repcg, because the replica tracks are
+   fed at one end.
+4. The sense lines tap the top live row 0.42 of the way from the join, where
+   an evenly loaded line fed at one end sits at the mean of its units:
+   +0.99 dB. Stacks every 5 um under the stages, closer to M2's sources,
+   and a larger stack at the Rb replica's strip: +0.46 dB, vss 11.0 mV.
+5. The servo's sense tracks split the same way (its amplifier, clamp,
+   starve sense and drop divider tap sensea and senseb at their units, the
+   cascodes take the current from the joins): +0.62 dB, which moves with the
+   servo's gate line.
+6. The Rb units' returns: the CG stage's three units down to the vss strip
+   on Metal3 drops (its gate ring's 0.6 um Metal1 had carried 1.3 mA), and
+   the Rb replica's row on a via2 array the length of the row and 5 um of
+   Metal5: vss 8.0 mV at tt and 8.4 mV at ss_hot_bcs.
+
+Two changes moved the wiring capacitance. The stacks beside the lowest
+track put 7 fF on outp: the outp track was lifted 0.4 um off the vdd bus
+and the stacks kept 1 um clear of the output straps, which left 5.7 fF. The
+load block's vss trunk first ran in TopMetal2 over the CS stage's input
+capacitors, whose top plates are rfin, and added 5.8 fF there: it was moved
+east of them.
+
+Metal4 beside the replica and sense tracks was tried for their current
+density (the D track's worst run is 2.8 mA against 0.3 mA for its 0.3 um of
+Metal2). With a band beside outn's track too, outn rose from 66.8 to
+135.6 fF (41.7 fF to senseb, 29.9 fF to repcg); without it, the repcs band
+over the outp track put outp at 74.0 fF, and the rc run gave an imbalance of
++1.32 and +1.59 dB and a phase of 190.4 and 194.6 deg at tt and ss_hot_bcs.
+It was removed. The array's tracks stay as drawn and are listed as open,
+since room for them needs a taller row pitch.
