@@ -6,7 +6,7 @@ PYTHON ?= python3
 space := $(subst ,, )
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: setup tt test signoff diag plots records layout extracted rules model results datasheet
+.PHONY: setup tt test signoff diag plots records layout extracted rules antenna model results datasheet
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -62,6 +62,10 @@ extracted: layout
 # latch-up tie distance and wide-metal spacing on the drawn core
 rules:
 	$(PYTHON) layout/rules.py build/gds/lna_core.gds lna_core
+
+# the kit's antenna rules on the drawn core
+antenna: layout
+	$(PYTHON) layout/antenna.py build/gds/lna_core.gds lna_core build/antenna
 
 # the compiled model, for use outside the benches
 model:
