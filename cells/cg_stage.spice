@@ -1,5 +1,5 @@
 * cg_stage
-.subckt cg_stage outp rfin vb1 icg vss
+.subckt cg_stage outp rfin vb1 icg vss vg1
 xm1 outp vg1 rfin vss sg13_lv_nmos w=138u l=0.13u ng=12 rfmode=1 ; short and few fingers, for the least outp capacitance; the width also sets the outp pole that balances the ss corners against ff_cold
 
 * rb, three 520 ohm units in parallel

@@ -5,12 +5,20 @@
 .include replica_loop.spice
 
 .subckt lna_core vdd vss rfin outp outn icg ild iota iserv vb2 loopa loopb srva srvb
-xcg outp rfin vb1 icg vss cg_stage
+xcg outp rfin vb1 icg vss vg1 cg_stage
 xcs outn rfin loopa vb2 vss cs_stage
 xload vdd vss outp outn repcg repcs ild iserv srva srvb triode_load
 xrep vdd vss vb1 vb2 repcg repcs iota loopa loopb replica_loop
 
 * cascode gate
 xcvb vdd vb2 cap_cmim w=19u l=19u ; 0.55 pF to vdd, so vb2 carries about a quarter of the supply ripple and OUTN's supply gain falls to OUTP's
+
+* antenna diode on the M1 gate
+* the xcg plates put 301 um2 of TopMetal1 on each um2 of M1 gate, against 200 without a
+* diode (kit rule Ant.b). the generator's smallest, 0.45 um square, in the load array's
+* well: about 0.2 fF on vg1, and reverse biased by vdd - vg1. the p+ diode, because the
+* kit's n+ diode (dantenna) steps its reverse current at 3 n vt with a 0.7 us transit
+* time, and ngspice transients stall as vg1 passes 78 mV on the way up
+xda vg1 vdd dpantenna w=0.45u l=0.45u
 
 .ends

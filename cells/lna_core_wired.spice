@@ -8,11 +8,12 @@
 .include replica_loop.spice
 
 .subckt lna_core vdd vss rfin outp outn icg ild iota iserv vb2 loopa loopb srva srvb
-xcg outp rfin vb1 icg vss cg_stage
+xcg outp rfin vb1 icg vss vg1 cg_stage
 xcs outn rfin loopa vb2 vss cs_stage
 xload vdd vss outp outn repcg repcs ild iserv srva srvb triode_load
 xrep vdd vss vb1 vb2 repcg repcs iota loopa loopb replica_loop
 xcvb vdd vb2 cap_cmim w=19u l=19u
+xda vg1 vdd dpantenna w=0.45u l=0.45u
 
 * core nets
 xwin rfin vss cparasitic c=20f ; input pin to both stages
@@ -22,7 +23,7 @@ xwvb vb1 vss cparasitic c=10f
 xwv2 vb2 vss cparasitic c=10f
 
 * cg stage
-xwg1 xcg.vg1 vss cparasitic c=10f
+xwg1 vg1 vss cparasitic c=10f
 
 * cs stage
 xcbp xcs.g2 vss cparasitic c=31f ; cc bottom plate, which cap_cmim does not model

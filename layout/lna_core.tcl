@@ -229,6 +229,22 @@ proc lna_core {} {
     stack [expr {$cap_x + 9.0}] [expr {$top - 2.0}] [expr {$cap_x + 11.0}] [expr {$top - 1.0}] 2 6
     rect metal6 [expr {$cap_x + 8.5}] [expr {$cap_y + 19.0}] [expr {$cap_x + 11.5}] [expr {$top - 0.5}]
 
+    # antenna diode on vg1, the M1 gate: the p+ diode in the load array's well,
+    # its ring tied to the array's vdd strap; vg1 comes up on topmetal1 from the
+    # top right plate of the xcg bank, which ends at x 95.0, y 66.5, and crosses
+    # the channel clear of outp and outn. it carries no DC current
+    lassign [lna_core_port xload vdd_strap] sx1 sy1
+    set dx [expr {$sx1 - 2.6}]
+    set dy [expr {$sy1 + 0.5}]
+    device xda dpantenna $dx $dy w 0.45 l 0.45
+    rect nwell [expr {$dx + 1.5}] $dy [expr {$sx1 + 0.5}] [expr {$dy + 2.09}]
+    rect metal1 [expr {$dx + 1.55}] [expr {$dy + 0.8}] [expr {$sx1 + 0.5}] [expr {$dy + 1.29}]
+    set vx [expr {$dx - 3.0}]
+    stack $vx [expr {$dy + 0.545}] [expr {$vx + 1.0}] [expr {$dy + 1.545}] 2 6
+    rect metal2 $vx [expr {$dy + 0.845}] [expr {$dx + 1.2}] [expr {$dy + 1.245}]
+    rect metal6 91.0 60.0 93.0 [expr {$dy + 2.045}]
+    rect metal6 91.0 [expr {$dy + 0.045}] [expr {$vx + 1.5}] [expr {$dy + 2.045}]
+
     # servo and bias ports: east from the array, then up to the top edge
     set track 1.5
     foreach net {srvb ild iserv srva} {

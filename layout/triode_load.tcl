@@ -141,6 +141,7 @@ proc triode_load_array {ax ay} {
     foreach x [list [expr {$ax - 1.5}] [expr {$right + 0.5}]] {
         triode_load_rect metal1 $x $ay [expr {$x + 1.0}] [expr {$ay + 3 * $rowpitch + 0.8}]
     }
+    mark vdd_strap metal1 [expr {$ax - 1.5}] $ay [expr {$ax - 0.5}] [expr {$ay + 3 * $rowpitch + 0.8}]
 
     # vdd grid over the live rows
     # units carry up to 0.18 mA at ff, 1.08 V, 125 C, so a stack every other slot
