@@ -144,20 +144,21 @@ Rows not met
        core with rppd loads of the same incremental resistance gives 4.77 dB
        at tt on the schematic. See the noise analysis below.
    * - Start-up time, at most 20 us
-     - 36.0 us at ss_hot_bcs (19.6 us at ss_hot)
+          - 35.9 us at ss_hot_bcs (19.6 us at ss_hot)
      - The servo's gate line is clamped at vss at ss_hot_bcs, so OUTP falls
        faster than vdd over the end of the ramp and M1's drain conductance
        moves I1.
    * - Imbalance under mismatch, within 1 dB
-     - -1.002 dB at ss_cold, 1 of 100 samples
-     - The nominal balance spans -0.41 to +0.36 dB over the corners, and the
-       samples add 0.3 to 0.4 dB (one sigma), so about one sample in 20 to 30
-       falls outside at ss_cold and ff_cold.
+          - -1.639 dB at ss_cold, 8 of 100 samples
+     - The nominal balance spans -0.52 to +0.28 dB over the corners, and the
+       samples add 0.44 dB (one sigma, tt), 0.38 dB of it from M2, the CG
+       and CS replicas and their loads, whose random errors move M2's
+       current from the CG stage's.
    * - Noise figure at tt, at most 3 dB (stretch)
      - 6.39 dB
      - As for the noise figure.
    * - Supply rejection from 100 kHz to 1 GHz, at least 26 dB (stretch)
-     - 10.0 dB at ss_hot_bcs, near 0.8 MHz
+          - 10.1 dB at ss_hot_bcs, near 0.8 MHz
      - The loops cross over below 1 MHz, and with vb1 and vb2 held ideally
        quiet the worst is still 20.8 dB at tt.
 
@@ -240,13 +241,19 @@ Layout
 
    lna_core as drawn, 500 um by 237 um (0.118 mm2).
 
-DRC and LVS are clean (``signoff run signoff/lna_core.toml``). The load,
-replica and sense units form one mirrored common-centroid array, the CS
-device is eight 3-finger instances in a row with end dummies, and the replica
-OTA's pair is in ABBA rows. The project's own script measures the latch-up
-tie distance (10.8 um at worst against 20 um) and the wide-metal spaces. The
-extracted wiring loads rfin with 44.6 fF, outp with 63.9 fF and outn with
-64.1 fF.
+DRC and LVS are clean (``signoff run signoff/lna_core.toml``), and so is the
+kit's antenna deck (``make antenna``), with a p+ antenna diode on the M1
+gate. The load, replica and sense units form one mirrored common-centroid
+array, the CS device is eight 3-finger instances in a row with end dummies,
+and the replica OTA's pair is in ABBA rows. vdd and vss are TopMetal2 rails
+over and under the core with their pins on them, the load array is strapped
+in TopMetal1 and TopMetal2, and the replica and servo senses are Kelvin
+lines. On the rc extraction (``signoff run signoff/wiring.toml``) the worst
+drops are 6.46 mV on vdd and 8.35 mV on vss (ss_hot_bcs), and gain, S11,
+imbalance and phase hold at tt and ss_hot_bcs. The project's own script
+measures the latch-up tie distance (10.8 um at worst against 20 um) and the
+wide-metal spaces. The extracted wiring loads rfin with 48.2 fF, outp with
+69.7 fF and outn with 66.8 fF.
 
 Model
 -----

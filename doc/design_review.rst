@@ -66,8 +66,9 @@ that order wherever five figures are given.
      - M2 and M2c were sized from four-corner runs for equal output amplitudes
        at 4 GHz, with M1 at M2's length, and the replica loop sets only the
        current ratio. The CS replica, with one of its thirty-two units left
-       idle, centres the extracted core. The nominal imbalance is -0.41 to
-       +0.36 dB over the corners (``signoff run``). Closed; see DR11.
+       idle, centres the extracted core. The nominal imbalance is -0.52 to
+       +0.28 dB over the corners on the redrawn core (``signoff run``, this
+       tree). Closed; see DR11.
      - ``imbalance`` at every corner
    * - DR5
      - Triode loads turn main-to-replica current mismatch into gain imbalance,
@@ -77,7 +78,7 @@ that order wherever five figures are given.
        Rinc/Rdc of about 1.6 by the servo, and every array built of repeated
        instances, because the kit's mismatch model draws one length error for
        each instance. A scratch attribution (mismatch switched off group by
-       group with the kit's ``mm_ok``) guided it. The imbalance spans -1.002 to +0.94 dB over 100 samples, with one outside (ss_cold sample 19, ``signoff run``), and the attribution at tt (schematic) fell from 0.45 to 0.28 dB of sigma. Open.
+       group with the kit's ``mm_ok``) guided it. The attribution at tt (schematic) fell from 0.45 to 0.28 dB of sigma. On the redrawn core the imbalance spans -1.639 to +0.854 dB over 100 samples, 8 outside (``signoff run``, this tree), and the same attribution on the extracted core at tt puts 0.38 of its 0.44 dB of sigma on M2, the replicas and their loads (``doc/failures.rst``). Open.
      - ``imbalance_mismatch`` and ``phase_mismatch``, 20 samples at every
        corner, and the samples of ``psrr``
    * - DR6
@@ -87,9 +88,9 @@ that order wherever five figures are given.
      - serious
      - Rb is 173 ohm, M1 is 0.13 um long, and the icg output's cascode is
        regulated. vb1 was 0.85 V at ss_hot (diag bench, schematic, before the
-       bias took rsil), and the least gain there is 13.62 dB (``signoff
-       run``). ss_hot_bcs is now a corner of CI and holds its gain, match
-       and phase (14.86 dB, -13.22 dB, 180.3 deg), and the two other
+       bias took rsil), and the least gain there is 13.52 dB on the redrawn
+       core (``signoff run``, this tree). ss_hot_bcs is now a corner of CI and
+       holds its gain, match and phase (14.77 dB, -13.08 dB, 179.8 deg), and the two other
        crossings hold their rows (``doc/crossings.rst``). Closed.
      - ``function``, ``gain`` and ``s11`` at ss_hot and ss_hot_bcs, and the
        crossing runs
@@ -189,9 +190,9 @@ that order wherever five figures are given.
      - Replica and load mismatch break the imbalance rows (sigma 0.95 dB at
        tt in the first circuit, about 0.45 dB needed).
      - serious
-     - As DR5. imbalance_mismatch spans -1.002 to +0.94 dB, one sample of
-       100 outside, and phase_mismatch 172.5 to 183.8 deg, inside
-       (``signoff run``). Open at ss_cold.
+          - As DR5. On the redrawn core imbalance_mismatch spans -1.639 to
+       +0.854 dB, 8 samples of 100 outside, and phase_mismatch 172.2 to
+       185.0 deg, inside (``signoff run``, this tree). Open.
      - ``imbalance_mismatch`` and ``phase_mismatch``, 20 samples at every
        corner
    * - DR15
@@ -230,10 +231,16 @@ that order wherever five figures are given.
        -5.7 dB and the imbalance to +9.1 dB, because the load array's 9 mA
        reaches vdd through one 0.4 um Metal3 drop and one via3.
      - fatal
-     - Open. The redrawn core's wiring (supply grids sized to the current
-       densities, Kelvin sense lines) will close it, with its own
-       configuration on the RC extraction.
-     - ``wiring`` in ``signoff/pending``
+     - TopMetal2 rails over and under the core with the pins on them, a
+       TopMetal1 strap and stacks over each live load row, a TopMetal2 plate
+       and trunk from the array, the replicas' and Rb's returns straight to
+       the vss rail, and Kelvin senses on repcg, repcs, sensea and senseb.
+       ``signoff/wiring.toml`` runs the rc extraction at tt and ss_hot_bcs:
+       drops of 4.98 and 6.46 mV on vdd and 6.49 and 8.35 mV on vss, gain
+       13.74 and 14.69 dB, S11 -11.69 and -11.05 dB, imbalance +0.55 and
+       +0.62 dB, phase 185.4 and 189.8 deg, every row met. Open for the load
+       array's drain tracks, which stay under-sized (DR32).
+     - ``signoff/wiring.toml``; ``wiring`` in ``signoff/pending``
    * - DR17
      - Magic extracts M1, M2 and M2c finger by finger, and the kit's RF model
        adds its gate resistance offset once an instance, so the extracted
@@ -253,16 +260,26 @@ that order wherever five figures are given.
      - The replicas sit 124 to 157 um from their devices, with other contacts
        and no common guard, and no row sees stress or gradients.
      - serious
-     - Open. The redrawn core places each replica in common centroid with its
-       device.
-     - ``replica_centroid`` in ``signoff/pending``
+     - Open. The replicas are not yet moved. Runs with the kit's mismatch
+       switched off group by group (``doc/failures.rst``, Balance under
+       mismatch on the redrawn core) show that the sampled imbalance comes
+       from random errors of M2, the replicas and their loads (0.38 of
+       0.44 dB sigma at tt), which placement does not change; the replica
+       block is to be redrawn with a loop on the outputs' DC levels, and
+       placed against gradients then.
+     - ``replica_centroid`` and ``imbalance_mismatch`` in ``signoff/pending``
    * - DR19
      - The kit's antenna deck flags all twelve M1 gates (ratio 301 against
        200), and no check runs the antenna rules.
      - serious
-     - Open. The redrawn core adds a kit antenna diode on vg1 and runs the
-       kit's antenna deck as the project's own check.
-     - ``antenna`` in ``signoff/pending``
+     - The kit's p+ antenna diode (dpantenna, 0.45 um square) on vg1, in the
+       load array's well; the kit's n+ diode stalled ngspice's transients
+       (``doc/failures.rst``). ``make antenna`` runs the kit's deck on one
+       thread in CI and fails on any marker, a missing or unreadable report
+       or a crash: the core passes, and without the diode it reports 24
+       markers. Closed.
+     - ``make antenna``; ``tests/test_antenna.py`` (written reports, and the
+       deck on a small gate with a long line, with and without a diode)
    * - DR20
      - The sense units ran from ild, I1/22 at tt against the I1/20 that the
        sense ratio assumes, and the servo's gate line had no range at ss_hot
@@ -341,9 +358,12 @@ that order wherever five figures are given.
        reason and the README's suppression (about 13 dB) and cancelling
        (6.2 dB at 0.5 GHz, 4.4 dB at 4 GHz, diag bench) are corrected, and
        the README says how the LVS fault fails and which rules the tests
-       cover. Open until the redrawn core makes the fault fail for its own
-       reason and the tests cover the remaining rules.
-     - this table; the README
+       cover. The fault now leaves four R2 units out and LVS reports xl2 as
+       W=60 in the schematic and W=52 in the layout, with no short; the rule
+       tests cover the wide-line space on Metal3 to Metal5 and the 10 um
+       rule on Metal1 to Metal5. Closed.
+     - this table; the README; ``signoff run signoff/lna_core.toml`` (faults);
+       ``tests/test_rules.py``
    * - DR28
      - Range for the servo from wider loads would cost about 2 dB of gain
        against 0.20 dB of margin at ff_cold.
@@ -351,7 +371,7 @@ that order wherever five figures are given.
      - The range comes from the current (rsil, DR20), which costs no load
        width. Where it still clamps (ss_hot_bcs), the clamp is stated and
        the ac rows hold there. startup_time holds at ss_hot (19.6 us) and
-       misses at ss_hot_bcs (36.0 us). Open.
+       misses at ss_hot_bcs (35.9 us on the redrawn core). Open.
      - the loop bench at five corners; ``startup_time``
    * - DR29
      - The gain step unbalances the outputs by +0.8 to +2.1 dB if both loads
@@ -381,5 +401,9 @@ that order wherever five figures are given.
      - The current-density table holds for 105 C, and the specification runs
        to 125 C.
      - moderate
-     - Open. The redrawn core sizes every supply wire to half the table.
+     - The vss rail, the load array's stacks, straps, plate and trunk, and
+       the heavy returns of Rb and the replicas carry their current and width
+       or cut count beside them in the layout scripts, at ff, 1.08 V, 125 C. Open for the load array's drain tracks (the repcs track up to
+       2.8 mA on 0.3 um of Metal2 against 0.3 mA); Metal4 beside them raised
+       outn's capacitance to 135.6 fF and was removed.
      - ``wiring`` in ``signoff/pending``

@@ -872,3 +872,90 @@ over the outp track put outp at 74.0 fF, and the rc run gave an imbalance of
 +1.32 and +1.59 dB and a phase of 190.4 and 194.6 deg at tt and ss_hot_bcs.
 It was removed. The array's tracks stay as drawn and are listed as open,
 since room for them needs a taller row pitch.
+
+The rc run of ``signoff run signoff/wiring.toml`` on the core as committed
+(scratch in the working tree before the antenna diode landed, then again
+after it) gives drops of 4.98 and 6.46 mV on vdd and 6.49 and 8.35 mV on vss,
+a gain of 13.74 and 14.69 dB, S11 of -11.69 and -11.05 dB, an imbalance of
++0.55 and +0.62 dB and a phase of 185.4 and 189.8 deg at tt and ss_hot_bcs:
+every row of the configuration is met, the phase at ss_hot_bcs by 0.2 deg.
+
+Antenna diode
+~~~~~~~~~~~~~
+
+The kit's antenna deck flagged the twelve M1 gates (Ant.b on TopMetal1 and
+TopMetal2, 301 um2 of the xcg plates' TopMetal1 on each um2 of gate against
+200). The first diode was the kit's n+ diode in the substrate (dantenna),
+0.45 um square, under the vg1 rail: the deck passed, but the start-up and
+function benches at tt ran for over 15 minutes without ending (the README
+gives 188 s for the start-up bench, the longest, before the diode). A two-node deck (100 kohm into 8 pF, ramped to
+1.2 V, with the diode to ground) stalled the same way with ngspice 45 at
+reltol 1e-3 and 1e-4, gear and trapezoidal: the kit's model steps its reverse
+current where ngspice changes its junction equation (at 3 n vt, 78 mV), and
+its 0.7 us transit time turns that step into a charge step that the time
+step cannot resolve. The kit's p+ diode in an n-well (dpantenna) carries a
+1 ps transit time and no such step, and the same deck ran through at 27,
+125 and -40 C. Fix: dpantenna, 0.45 um square, with its anode on vg1 and its
+well merged into the load array's well (vdd), so that it is reverse biased
+by vdd - vg1; vg1 reaches it on TopMetal1 from the xcg bank. ``make
+antenna`` passes on the core and reports 24 markers (Ant.b on TopMetal1 and
+TopMetal2 at the twelve gates) with the diode left out; the start-up and
+function benches at tt took 3 min 21 s and 59 s with it.
+
+Balance under mismatch on the redrawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the redrawn core the ac bench at tt gives an imbalance of -0.34 dB, and
+its 20 fixed-seed samples span -1.464 to +0.187 dB (sigma 0.44 dB), three of
+them outside the limit. The draws are not those of the previous issue's
+figure, since the extraction numbers its devices afresh. To find where the
+spread comes from, the regrouped netlist was copied with the kit's switch
+``mm_ok=0`` on every device but one group, and the same 20 samples run at tt
+(scratch, ``signoff sim`` of the ac bench; bias_gm keeps its mismatch in
+each run):
+
+====================================================  ===============  ============
+Devices with mismatch                                 imbalance (dB)   sigma (dB)
+====================================================  ===============  ============
+every device (the row's run)                          -1.464..+0.187   0.442
+bias_gm only                                          -0.402..-0.290   0.029
+M2 (eight instances)                                  -0.758..+0.217   0.213
+M2c                                                   -0.383..-0.273   0.027
+CG and CS replica devices                             -0.626..-0.039   0.180
+replica load units                                    -0.551..-0.135   0.108
+R1 and R2 load units                                  -0.578..-0.232   0.092
+M1, its reference and its slope branch                -0.488..-0.194   0.076
+the servo's sense devices                             -0.554..+0.038   0.142
+the servo's amplifier, sinks and the replica OTA      -0.496..-0.014   0.125
+resistors and capacitors                              -0.608..-0.117   0.111
+every device but M2, the replicas and their loads     -0.674..+0.142   0.221
+====================================================  ===============  ============
+
+M2 is voltage-biased: the replica loop copies the CS replica's gate voltage
+to it, so its own threshold and length errors move its current, and the
+kit draws its length error (2 nm at one sigma) once an instance without
+scaling it by area. With the CG and CS replicas, whose errors move the
+copied current the same way, and their loads, they give sigma 0.38 dB of the
+0.44 dB. Drawing the replicas in common centroid removes gradients, which
+the kit's model does not draw, and leaves these random errors as they are, so
+the row can't be met by placement alone. A loop that holds the DC levels of
+outp and outn equal to the ratio of the loads themselves, instead of those of
+the replicas, sets M2's current through M2, so that its errors and the
+replicas' drop out: with their mismatch off, the spread at tt is -0.67 to
++0.14 dB (sigma 0.22 dB), inside the limit. That loop is a change of the
+replica block and of the load array's rows, and is not made here; the row
+stays in ``signoff/pending`` with the five-corner figures of the redrawn core.
+
+Planted fault at ss_cold on the redrawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the redrawn core, the bias_lines_crossed fault's rerun of the model bench
+gave no figure at ss_cold: the operating point settled with outp and outn
+at 12 and 18 mV and loopa at vss, where the supply ramp puts them at 1.02 V
+and loopa at 0.61 V, so the live-point check stopped the bench, and signoff
+counts a bench that stops as a fault not caught. The benches' guess held the
+bias core only. Fix: the live-bias guess also names the replica loop's
+output (loopa, 0.6 V) and the servo's gate line (srva, 0.15 V). The faulted
+circuit then solved at the ramp's point (0.75 mV off) with a gain of 5.85 dB,
+the fault is caught at every corner, and the unfaulted ac bench at ss_cold gave
+the same figures to 1e-6 dB with and without the new guess.

@@ -39,12 +39,12 @@ from the extracted core, the schematic or the model. The datasheet,
 
 | Cell | Ports | Contents |
 |---|---|---|
-| cg_stage | outp rfin vb1 icg vss | M1 (138 um / 0.13 um, 12 fingers), Rb of three 520 ohm rppd units in parallel, the vb1 reference (one M1 finger over 12 Rb), a branch that cancels M1's drain conductance at DC, a two-section filter to the M1 gate (8 pF) |
+| cg_stage | outp rfin vb1 icg vss vg1 | M1 (138 um / 0.13 um, 12 fingers), Rb of three 520 ohm rppd units in parallel, the vb1 reference (one M1 finger over 12 Rb), a branch that cancels M1's drain conductance at DC, a two-section filter to the M1 gate (8 pF), whose node vg1 is a port for the antenna diode |
 | cs_stage | outn rfin vctl vb2 vss | M2 as eight instances of 19 um / 0.13 um, cascode M2c as two instances of 110 um, Cc of 4 pF, about 30 kohm of rhigh from vctl |
 | triode_load | vdd vss outp outn repcg repcs ild iserv srva srvb | R1 of twelve and R2 of thirty 2 um / 0.13 um units, replica loads of twelve and thirty-one units with one slot left idle, the servo (four sense units at each of two currents from ild, an rhigh divider, a two-stage error amplifier, start-up aids), the gate line decoupled to vdd |
 | replica_loop | vdd vss vb1 vb2 repcg repcs iota loopa loopb | CG replica (twelve M1 fingers over Rb), CS replica (24 M2 fingers and two M2c instances), an OTA with a thick-oxide pair, loopa from a compensated divider at 3/5 of the way from iota to its output |
 | bias_gm | vdd vss icg ild iota iserv vb2 rega regb | beta multiplier with an rppd and rsil resistor and low-voltage cascodes, start-up injector, cascoded PMOS outputs (icg's cascode regulated, its loop broken at rega-regb, and ild's cascode on the same gate), the vb2 generator |
-| lna_core | vdd vss rfin outp outn icg ild iota iserv vb2 loopa loopb srva srvb | the four leaves above and 0.55 pF from vb2 to vdd; drawn (`layout/lna_core.tcl`) |
+| lna_core | vdd vss rfin outp outn icg ild iota iserv vb2 loopa loopb srva srvb | the four leaves above, 0.55 pF from vb2 to vdd and the kit's p+ antenna diode (dpantenna, 0.45 um square) from vg1 to vdd; drawn (`layout/lna_core.tcl`) |
 | maglessbalun | vdd vss rfin outp outn | lna_core and bias_gm, with loopa joined to loopb, srva to srvb and rega to regb |
 
 `cells/lna_core.spice` holds devices only, for LVS. Schematic runs
@@ -112,7 +112,8 @@ and run pass 10 um; 5 um on TopMetal2 beside lines wider than 5 um over 50
 um). On the core as committed the worst tie distance is 10.8 um, the least
 wide-line spaces are 0.240 um on Metal1, 0.245 um on Metal2, 0.350 um on
 Metal3, 0.400 um on Metal4 and 0.600 um on Metal5 (also the worst of the 10 um
-rule, at its limit), and there is no TopMetal2. `tests/test_rules.py` writes
+rule, at its limit), and no space under 10 um lies beside a TopMetal2 line
+wider than 5 um. `tests/test_rules.py` writes
 small layouts with KLayout into a temporary folder and measures them: LU.b on
 four sides, two N+ areas in both orders, a tie with no contact and N+ inside a
 well; the wide-line space on Metal1 on four sides and on Metal2 beside two
@@ -124,18 +125,80 @@ neighbours in both orders on Metal4, and a Metal2 line that passes the 0.39 um
 rule beside it; TopMetal2 above and below 5 um. A missing, unreadable or
 cell-less layout must exit 2.
 
+Supply wiring and senses. vss is a 6 um TopMetal2 rail under the core, fed
+from the Metal2 strip by stacks every 5 um, clear of rfin, vb1 and the replica
+block, which returns its CS replica and Rb replica straight down to it; vdd is
+a TopMetal2 rail over the top. Both pins sit on TopMetal2 (vss at the bottom
+centre, vdd over the load outputs' centre), so the level above reaches them
+from the edges. Over each live row of the load array a 3 um TopMetal1 strap
+takes a stack from the Metal1 vdd bus every other slot, and a TopMetal2 plate
+over both rows and a 12 um trunk carry the array's current to the top rail.
+The CG stage's three Rb units return on Metal3 drops. The replica drains are
+fed from the array's joins by their own TopMetal2 lines, and the replica
+loop's inputs tap the top live row where the track sits at the mean of its
+units; the servo's amplifier, clamp, starve sense and divider tap sensea and
+senseb at their units, apart from the lines that carry current. The layout
+scripts give the current, at ff, 1.08 V, 125 C, beside the rails, the array's
+straps and trunk and the heavy returns. The load array's drain tracks (0.3 um
+of Metal2, 0.6 um for outp and outn) stay as first drawn and carry more than
+half of the process specification's current density at that corner: they are
+the open part of `wiring` in `signoff/pending`.
+
+`signoff/wiring.toml` (kind models) simulates the whole LNA with lna_core
+extracted by Magic with its wiring resistance (`parasitics = "rc"`) at tt and
+ss_hot_bcs. Its drops bench (`scripts/drops.py`, tests in
+`tests/test_drops.py`) solves the whole LNA's operating point from the ac
+bench's live-bias guess, fails if the core draws under 1 mA, and prints, for
+each supply, the drop from its pin to the piece of the net in the core that
+lies furthest from it (a piece past its pin counts negative); the ac bench
+gives the ac rows on the same netlist. On the core as committed (`signoff run signoff/wiring.toml`, this
+tree, rc extraction):
+
+| Row | tt | ss_hot_bcs | Limit |
+|---|---|---|---|
+| drop_vdd (mV) | 4.98 (a senseb unit's source) | 6.46 (the same) | 10 |
+| drop_vss (mV) | 6.49 (the senseb sink's source) | 8.35 (an Rb unit's end) | 10 |
+| gain (dB) | 13.74 | 14.69 | 13 |
+| s11 (dB) | -11.69 | -11.05 | -9 |
+| imbalance (dB) | +0.55 | +0.62 | -1 to 1 |
+| phase (deg) | 185.4 | 189.8 | 170 to 190 |
+
+The rc extraction keeps M1, M2 and M2c split finger by finger, since the
+regrouping reads the C-only netlist; the split devices carry a fraction of
+their gate resistance (DR17), so these ac figures are not those of the
+regrouped rows below. The core as first drawn gave 367.8 mV on vdd, 96.7 mV on
+vss and a gain of 6.6 dB at tt on the same run; `doc/failures.rst` gives the
+steps between.
+
+Antenna. The xcg plates put 301 um2 of TopMetal1 on each um2 of M1 gate
+against the kit's 200 (Ant.b). A p+ diode (dpantenna, 0.45 um square) sits
+on vg1 inside the load array's well, reached from the xcg bank on TopMetal1;
+the kit's n+ diode stalled ngspice's transients at the point where its model
+changes equation (`doc/failures.rst`). `make antenna` (`layout/antenna.py`, in
+CI) runs the kit's deck (`run_drc.py --antenna_only`, one thread), prints each
+of its 31 rules with its marker count, and fails on any marker, a missing,
+empty or unreadable report, an unknown or missing rule, or a deck that ends
+without a verdict. The core passes; with the diode left out it reports 24
+markers (Ant.b on TopMetal1 and TopMetal2 at the twelve gates).
+`tests/test_antenna.py` reads written reports (markers in either order, a
+marker in a placed cell, garbled, truncated and incomplete reports) and runs
+the deck on a small gate with a 300 um line (flagged), a 150 um line, the
+300 um line with a 0.45 um diode (passed) and with a 0.35 um diode, under the
+deck's least area (flagged).
+
 Wiring capacitance of the extracted core (`scripts/wiring.py` on the netlist
 of `signoff extract signoff/lna_core.toml`, all capacitors on the net, to
-ground and to other nets, this tree): rfin 44.6 fF (22.2 fF to vss, 11.0 fF
-to the M2 gate through Cc's plate edges, 5.2 fF to outp), outp 63.9 fF
-(34.6 fF to vdd in the load array), outn 64.1 fF (30.2 fF to vdd, 8.6 fF to
-the cascode node). The schematic estimated 20, 15 and 15 fF.
+ground and to other nets, this tree): rfin 48.2 fF (25.9 fF to vss, 11.0 fF
+to the M2 gate through Cc's plate edges, 5.2 fF to outp), outp 69.7 fF
+(36.4 fF to vdd in the load array, 11.7 fF to repcg), outn 66.8 fF (32.8 fF
+to vdd, 8.6 fF to the cascode node, 7.4 fF to senseb). The core as first drawn
+had 44.6, 63.9 and 64.1 fF, and the schematic estimates 20, 15 and 15 fF.
 
 ## Results
 
-Each cell gives the extracted core first and the schematic second. The
-extracted figures come from the `signoff run signoff/maglessbalun.toml` of
-`.ci/run` on a clean clone at 2fce2ad: lna_core from its layout (C only) with
+Each cell gives the extracted core first and the schematic second. The extracted figures come from `signoff run signoff/maglessbalun.toml` and
+`signoff run signoff/lna_core.toml` on this tree, the redrawn core: lna_core
+from its layout (C only) with
 the fingers of its multi-finger devices regrouped into the schematic's
 instances (`make extracted`), bias_gm from its schematic, so signoff's own
 table labels every row "on the schematic". The schematic figures come from
@@ -149,28 +212,28 @@ with samples gives the range of 20 fixed-seed mismatch samples at each corner
 
 | Row | Limit | tt | ss_hot | ss_cold | ss_hot_bcs | ff_cold | Status (extracted) |
 |---|---|---|---|---|---|---|---|
-| nf (dB) | at most 4.5 | 6.39 / 6.66 | 7.42 / 7.72 | 5.47 / 5.76 | 7.32 / 7.54 | 5.74 / 6.00 | open |
-| gain (dB) | at least 13 | 14.14 / 14.02 | 13.62 / 13.54 | 14.24 / 14.14 | 14.86 / 14.75 | 13.90 / 13.74 | met |
-| s11 (dB) | at most -9 | -13.81 / -12.32 | -13.20 / -11.61 | -13.71 / -11.93 | -13.22 / -12.24 | -14.03 / -12.86 | met |
-| imbalance (dB) | -1 to 1 | -0.25 / +0.23 | -0.28 / +0.29 | -0.41 / +0.12 | -0.18 / +0.30 | +0.36 / +0.71 | met |
-| phase (deg) | 170 to 190 | 177.3 / 182.2 | 181.8 / 186.7 | 178.0 / 182.9 | 180.3 / 184.7 | 174.4 / 178.8 | met |
-| psrr at 100 MHz, 20 samples (dB) | at least 26 | 29.31 / 27.57 | 27.84 / 28.52 | 29.44 / 28.97 | 28.70 / 28.74 | 29.60 / 27.81 | met |
-| loop_pm, the worst loop (deg) | at least 50 | 69.2 / 71.2 | 74.8 / 76.4 | 67.0 / 68.8 | 81.3 / 81.9 | 63.7 / 65.5 | met |
-| power (mW) | at most 20 | 12.24 / 12.24 | | | | | met |
-| function gain at 4 GHz (dB) | at least 13 | 14.93 / 14.83 | 14.56 / 14.49 | 15.20 / 15.12 | 15.72 / 15.63 | 14.51 / 14.36 | met |
-| startup_time (us) | at most 20 | 4.6 / 4.6 | 19.6 / 19.4 | 11.5 / 11.4 | 36.0 / 35.8 | 3.3 / 3.3 | open at ss_hot_bcs |
+| nf (dB) | at most 4.5 | 6.39 / 6.66 | 7.42 / 7.72 | 5.48 / 5.76 | 7.33 / 7.54 | 5.74 / 6.00 | open |
+| gain (dB) | at least 13 | 14.05 / 14.02 | 13.52 / 13.54 | 14.14 / 14.14 | 14.77 / 14.75 | 13.83 / 13.74 | met |
+| s11 (dB) | at most -9 | -13.66 / -12.32 | -13.08 / -11.61 | -13.56 / -11.93 | -13.08 / -12.24 | -13.87 / -12.86 | met |
+| imbalance (dB) | -1 to 1 | -0.34 / +0.23 | -0.38 / +0.29 | -0.52 / +0.12 | -0.27 / +0.30 | +0.28 / +0.71 | met |
+| phase (deg) | 170 to 190 | 176.8 / 182.2 | 181.2 / 186.7 | 177.5 / 182.9 | 179.8 / 184.7 | 173.8 / 178.8 | met |
+| psrr at 100 MHz, 20 samples (dB) | at least 26 | 29.09 / 27.57 | 28.31 / 28.52 | 29.27 / 28.97 | 29.62 / 28.74 | 29.26 / 27.81 | met |
+| loop_pm, the worst loop (deg) | at least 50 | 70.0 / 71.2 | 75.3 / 76.4 | 67.3 / 68.8 | 81.2 / 81.9 | 64.4 / 65.5 | met |
+| power (mW) | at most 20 | 12.24 / 12.24 |  |  |  |  | met |
+| function gain at 4 GHz (dB) | at least 13 | 14.85 / 14.83 | 14.47 / 14.49 | 15.10 / 15.12 | 15.64 / 15.63 | 14.45 / 14.36 | met |
+| startup_time (us) | at most 20 | 4.6 / 4.6 | 19.6 / 19.4 | 11.5 / 11.4 | 35.9 / 35.8 | 3.3 / 3.3 | open at ss_hot_bcs |
 | startup_level | 0.95 to 1.05 | 1.000 / 1.000 | 1.000 / 1.000 | 1.001 / 1.001 | 1.000 / 1.000 | 1.000 / 1.000 | met |
-| imbalance, 20 samples (dB) | -1 to 1 | -0.82 to +0.37 / -0.40 to +1.00 | -0.72 to +0.27 / -0.20 to +0.87 | -1.002 to +0.30 / -0.28 to +0.97 | -0.58 to +0.29 / -0.20 to +0.87 | -0.29 to +0.94 / +0.03 to +1.57 | open (1 of 100 outside) |
-| phase, 20 samples (deg) | 170 to 190 | 175.9 to 179.3 / 180.2 to 183.6 | 180.4 to 183.8 / 184.5 to 188.2 | 176.6 to 180.6 / 180.3 to 184.9 | 179.0 to 182.2 / 182.8 to 186.4 | 172.5 to 175.9 / 177.5 to 180.2 | met |
+| imbalance, 20 samples (dB) | -1 to 1 | -1.46 to +0.19 / -0.40 to +1.00 | -1.20 to +0.10 / -0.20 to +0.87 | -1.64 to +0.10 / -0.28 to +0.97 | -0.98 to +0.18 / -0.20 to +0.87 | -1.04 to +0.85 / +0.03 to +1.57 | open (8 of 100 outside) |
+| phase, 20 samples (deg) | 170 to 190 | 175.3 to 180.6 / 180.2 to 183.6 | 180.0 to 185.0 / 184.5 to 188.2 | 175.7 to 182.3 / 180.3 to 184.9 | 178.6 to 183.0 / 182.8 to 186.4 | 172.2 to 176.6 / 177.5 to 180.2 | met |
 | model_gain (dB) | -1 to 1 | -0.16 / -0.27 | -0.19 / -0.29 | -0.16 / -0.27 | -0.19 / -0.31 | -0.12 / -0.23 | met |
-| core_gain, `signoff/lna_core.toml` (dB) | at least 13 | 14.95 / 15.14 | 14.58 / 14.88 | 15.20 / 15.51 | 15.74 / 15.92 | 14.52 / 14.58 | met |
-| psrr_swept, 100 kHz to 1 GHz (dB, stretch) | at least 26 | 16.4 / 16.2 | 13.6 / 14.4 | 15.8 / 15.9 | 10.0 / 10.6 | 17.8 / 18.6 | missed |
+| core_gain, `signoff/lna_core.toml` (dB) | at least 13 | 14.87 / 15.14 | 14.50 / 14.88 | 15.11 / 15.51 | 15.66 / 15.92 | 14.46 / 14.58 | met |
+| psrr_swept, 100 kHz to 1 GHz (dB, stretch) | at least 26 | 16.4 / 16.2 | 13.7 / 14.4 | 15.8 / 15.9 | 10.1 / 10.6 | 17.9 / 18.6 | missed |
 
 core_gain comes from `signoff run signoff/lna_core.toml` (extracted) and
 `signoff sim signoff/lna_core.toml core --schematic`; that configuration's
 schematic holds no wire loads, since LVS reads it. Of the stretch rows,
 nf_typ is missed at 6.39 dB against 3 dB, iip3, from the model, is met at
--5.4, -4.0, -6.6, -2.2 and -5.9 dBm, and psrr_swept is missed at every
+-5.3, -3.9, -6.5, -2.2 and -5.8 dBm, and psrr_swept is missed at every
 corner, worst at 0.5 to 0.9 MHz. model_gain and iip3 are figures of the
 model bench in the same run (see the Model section); the model is fitted to
 and judged against the extracted circuit. Every open row, with its reason, is
@@ -179,10 +242,11 @@ out_of_reach records as sentences, while signoff reads each entry as the path
 of a record file, so it reports the row as an error (no such file) under its
 pending entry.
 
-The balance is centred on the extracted core, so the schematic, whose wire
-loads are estimates, now reads about 0.5 dB higher and misses the sampled
-imbalance at ff_cold. The extracted core has 0.1 dB more gain than the
-schematic and 0.3 dB less noise at tt, and 1.0 to 1.8 dB better S11.
+The balance was centred on the core as first drawn. The redraw moved the
+extracted imbalance by -0.08 to -0.11 dB at each corner, the gain by -0.07 to -0.10 dB and S11 by 0.12 to 0.16 dB (against the clean-clone run at 2fce2ad:
+-0.25, -0.28, -0.41, -0.18 and +0.36 dB of imbalance, a least gain of
+13.62 dB), so the schematic, whose wire loads are estimates, reads 0.4 to 0.7 dB higher in imbalance. The extracted core has 0.03 dB more gain than the
+schematic and 0.3 dB less noise at tt, and 0.8 to 1.6 dB better S11.
 
 ### Split netlist
 
@@ -197,14 +261,14 @@ configuration that names `build/extracted/lna_core.spice`, nominal sample):
 
 | Row | tt | ss_hot | ss_cold | ss_hot_bcs | ff_cold |
 |---|---|---|---|---|---|
-| nf (dB) | 6.28 | 7.27 | 5.38 | 7.18 | 5.67 |
-| gain (dB) | 14.64 | 14.12 | 14.78 | 15.41 | 14.37 |
-| s11 (dB) | -10.80 | -10.59 | -10.74 | -10.19 | -10.74 |
-| imbalance (dB) | +0.70 | +0.68 | +0.64 | +0.88 | +1.23 |
-| phase (deg) | 184.4 | 188.3 | 184.9 | 187.8 | 182.0 |
+| nf (dB) | 6.28 | 7.28 | 5.38 | 7.19 | 5.67 |
+| gain (dB) | 14.54 | 14.01 | 14.66 | 15.31 | 14.29 |
+| s11 (dB) | -10.72 | -10.53 | -10.67 | -10.12 | -10.66 |
+| imbalance (dB) | +0.60 | +0.57 | +0.52 | +0.78 | +1.15 |
+| phase (deg) | 183.7 | 187.7 | 184.2 | 187.1 | 181.3 |
 
 The split netlist reads about 1 dB higher in imbalance, 7 deg more in phase
-and 0.1 dB lower in NF, with 2.6 to 3.3 dB worse S11, and misses the
+and 0.1 dB lower in NF, with 2.5 to 3.2 dB worse S11, and misses the
 imbalance at ff_cold. The 16 fF trim on outp
 that had centred the balance on it is gone. On the regrouped netlist the
 balance is centred by the CS replica instead, with one of its thirty-two
@@ -215,15 +279,15 @@ units left idle in its slot (`doc/failures.rst` gives the attempts).
 The loop bench breaks each loop in turn with the other two closed and prints
 its phase margin, unity-gain frequency, low-frequency loop gain and the
 distance of the loop amplifier's output from the nearer rail. From the same
-CI run (extracted core, nominal supply):
+run (extracted core, nominal supply):
 
 | Corner | Replica loop | Load servo | icg regulator |
 |---|---|---|---|
-| tt | 85.4 deg, 0.47 MHz, 43.4 dB, 364 mV | 69.2 deg, 4.9 MHz, 31.4 dB, 284 mV | 87.5 deg, 1.09 MHz, 29.7 dB, 425 mV |
-| ss_hot | 85.5 deg, 0.34 MHz, 40.6 dB, 217 mV | 74.8 deg, 2.8 MHz, 25.4 dB, 118 mV | 89.5 deg, 0.71 MHz, 27.1 dB, 398 mV |
-| ss_cold | 87.7 deg, 0.35 MHz, 44.2 dB, 185 mV | 67.0 deg, 5.4 MHz, 33.4 dB, 145 mV | 86.6 deg, 1.14 MHz, 31.7 dB, 496 mV |
-| ss_hot_bcs | 81.3 deg, 0.57 MHz, 38.0 dB, 171 mV | 93.8 deg, 1.5 MHz, 13.6 dB, 34 mV | 89.9 deg, 0.89 MHz, 25.3 dB, 427 mV |
-| ff_cold | 84.8 deg, 0.63 MHz, 43.6 dB, 513 mV | 63.7 deg, 7.7 MHz, 34.9 dB, 444 mV | 86.0 deg, 1.62 MHz, 30.7 dB, 421 mV |
+| tt | 85.3 deg, 0.47 MHz, 43.4 dB, 364 mV | 70.0 deg, 4.99 MHz, 31.4 dB, 284 mV | 87.5 deg, 1.09 MHz, 29.7 dB, 425 mV |
+| ss_hot | 85.4 deg, 0.34 MHz, 40.6 dB, 217 mV | 75.3 deg, 2.84 MHz, 25.4 dB, 118 mV | 89.5 deg, 0.71 MHz, 27.1 dB, 398 mV |
+| ss_cold | 87.6 deg, 0.35 MHz, 44.2 dB, 185 mV | 67.3 deg, 5.51 MHz, 33.4 dB, 145 mV | 86.6 deg, 1.14 MHz, 31.7 dB, 496 mV |
+| ss_hot_bcs | 81.2 deg, 0.57 MHz, 38.0 dB, 171 mV | 94.0 deg, 1.54 MHz, 13.6 dB, 34 mV | 89.9 deg, 0.89 MHz, 25.3 dB, 427 mV |
+| ff_cold | 84.8 deg, 0.63 MHz, 43.6 dB, 513 mV | 64.4 deg, 7.77 MHz, 34.9 dB, 444 mV | 86.0 deg, 1.62 MHz, 30.7 dB, 421 mV |
 
 At 0.9 vdd (`signoff sim signoff/maglessbalun.toml loop --at vdd=0.972`, this
 tree, nominal sample) the servo's gate line is 73.7 mV from vss with 23.6 dB
@@ -235,28 +299,27 @@ operating point lies 3.5 mV from where the supply ramp ends.
 The servo holds its range at every corner at the nominal supply except
 ss_hot_bcs. There the gate line is clamped at vss by design: the loads are
 fully on and their resistance is set by the overdrive alone, the servo's
-loop gain is 13.6 dB, and the ac rows still hold (imbalance -0.18 dB, phase
-180.3 deg, least gain 14.86 dB, S11 -13.22 dB). The bias takes three quarters
+loop gain is 13.6 dB, and the ac rows still hold (imbalance -0.27 dB, phase 179.8 deg, least gain 14.77 dB, S11 -13.08 dB). The bias takes three quarters
 of its resistor in rsil, so that the current rises less at 125 C, and three
 shares of rsil were tried without giving ss_hot_bcs a loop at 0.9 vdd
 (`doc/failures.rst`). The range of 100 mV at 0.9 vdd and a row holding every
 regulating loop at 20 dB stay in `signoff/pending` (servo_range, loop_gain).
 
-startup_time misses at ss_hot_bcs only (36.0 us, line sensitivity 0.44).
+startup_time misses at ss_hot_bcs only (35.9 us, line sensitivity 0.44).
 With the gate line clamped, OUTP falls faster than vdd over the last tenth of
 the ramp and M1's drain conductance moves I1. At ss_hot, where the servo now
 keeps its loop, it is 19.6 us.
 
-The sampled imbalance misses in one sample of 100 (ss_cold sample 19,
--1.002 dB), while the high side reaches +0.94 dB at ff_cold. The nominal
-balance spans -0.41 to +0.36 dB over the corners and the samples add about
-0.3 dB of sigma. Centring it by 0.03 dB does not close the row: the kit
-draws one error an instance in the order of the netlist, so a new extraction
-gives the fixed seeds another set of draws, and with one CS replica unit
-drawn 0.12 um narrower the same 100 samples reached +1.35 dB (attempt 5 in
-`doc/failures.rst`, reverted). At a sigma of 0.3 to 0.4 dB about one sample
-in 20 to 30 falls outside at ss_cold and ff_cold, so the row waits for the
-smaller mismatch of replicas in common centroid with their devices.
+The sampled imbalance misses in 8 samples of 100 on the redrawn core, worst
+-1.639 dB at ss_cold (sample 6), and reaches +0.854 dB at ff_cold; the
+nominal balance spans -0.52 to +0.28 dB over the corners and the samples add
+0.44 dB of sigma at tt. Runs with the kit's mismatch switched off group by
+group (`doc/failures.rst`, Balance under mismatch on the redrawn core) put
+0.38 dB of that sigma on M2, which the replica loop biases by voltage, on the
+CG and CS replicas and on their loads: random errors, which placement in
+common centroid does not change. With those devices' mismatch off the
+spread at tt is -0.67 to +0.14 dB (sigma 0.22 dB), so the row waits for a
+loop that sets M2's current from the outputs' own DC levels.
 
 ![Gain, S11 and noise figure against frequency, extracted core](doc/plots/band_extracted.png)
 
@@ -477,7 +540,10 @@ resistive pad of 3 and 6 dB at -40 and 125 C, and finds F = 1 + (L - 1) T /
 The ac, noise, psrr and sweep benches take the live bias point as the
 starting guess of their operating point (`benches/live_bias.inc`, the
 nodesets of the start-up bench): on the extracted core one mismatch sample
-at ff_cold otherwise settled in the bias's dead state. The ac, noise, psrr,
+at ff_cold otherwise settled in the bias's dead state. The guess also puts
+loopa at 0.6 V and the servo's gate line at 0.15 V, since the planted
+bias_lines_crossed fault otherwise settled at ss_cold with both outputs near
+vss. The ac, noise, psrr,
 loop and sweep benches include `benches/live_op.inc`,
 which checks that the operating point is the one that the end of a 40 us
 supply ramp reaches (outp, outn and loopa within 2 mV, and srva and rega in the
@@ -506,7 +572,10 @@ signoff/lna_core.toml`, with the planted layout fault
 `tests/faults/r2_units_removed.patch`, which LVS must fail; the project's
 own LU.b and wide-metal measurement `layout/rules.py` (`make rules` in CI),
 with `tests/test_rules.py`; `scripts/wiring.py`, which sums a net's
-capacitors in the extracted netlist, with `tests/test_wiring.py`; and
+capacitors in the extracted netlist, with `tests/test_wiring.py`; the kit's
+antenna deck by `layout/antenna.py` (`make antenna` in CI), with
+`tests/test_antenna.py`; the supply drops and ac rows on the rc extraction
+by `signoff run signoff/wiring.toml`, with `tests/test_drops.py`; and
 `tests/test_wired_core.py`, which keeps the schematic-only wired core's
 instances equal to the drawn core's schematic.
 
