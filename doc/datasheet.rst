@@ -144,12 +144,12 @@ Rows not met
        core with rppd loads of the same incremental resistance gives 4.77 dB
        at tt on the schematic. See the noise analysis below.
    * - Start-up time, at most 20 us
-          - 35.9 us at ss_hot_bcs (19.6 us at ss_hot)
+     - 35.9 us at ss_hot_bcs (19.6 us at ss_hot)
      - The servo's gate line is clamped at vss at ss_hot_bcs, so OUTP falls
        faster than vdd over the end of the ramp and M1's drain conductance
        moves I1.
    * - Imbalance under mismatch, within 1 dB
-          - -1.639 dB at ss_cold, 8 of 100 samples
+     - -1.639 dB at ss_cold, 8 of 100 samples
      - The nominal balance spans -0.52 to +0.28 dB over the corners, and the
        samples add 0.44 dB (one sigma, tt), 0.38 dB of it from M2, the CG
        and CS replicas and their loads, whose random errors move M2's
@@ -158,7 +158,7 @@ Rows not met
      - 6.39 dB
      - As for the noise figure.
    * - Supply rejection from 100 kHz to 1 GHz, at least 26 dB (stretch)
-          - 10.1 dB at ss_hot_bcs, near 0.8 MHz
+     - 10.1 dB at ss_hot_bcs, near 0.8 MHz
      - The loops cross over below 1 MHz, and with vb1 and vb2 held ideally
        quiet the worst is still 20.8 dB at tt.
 

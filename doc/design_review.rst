@@ -13,7 +13,8 @@ from the extracted core unless the schematic is named, and name their run;
 ``signoff run`` means the whole run of ``signoff/maglessbalun.toml`` in
 ``.ci/run`` on a clean clone at 2fce2ad, with lna_core from its layout, its
 fingers regrouped into the schematic's instances, and bias_gm from its
-schematic. The corners are tt, ss_hot, ss_cold, ss_hot_bcs and ff_cold, in
+schematic; ``signoff run``, this tree, means the same run on the redrawn
+core, whose clean-clone CI run at 3388538 gave the same values. The corners are tt, ss_hot, ss_cold, ss_hot_bcs and ff_cold, in
 that order wherever five figures are given.
 
 .. list-table::
@@ -190,7 +191,7 @@ that order wherever five figures are given.
      - Replica and load mismatch break the imbalance rows (sigma 0.95 dB at
        tt in the first circuit, about 0.45 dB needed).
      - serious
-          - As DR5. On the redrawn core imbalance_mismatch spans -1.639 to
+     - As DR5. On the redrawn core imbalance_mismatch spans -1.639 to
        +0.854 dB, 8 samples of 100 outside, and phase_mismatch 172.2 to
        185.0 deg, inside (``signoff run``, this tree). Open.
      - ``imbalance_mismatch`` and ``phase_mismatch``, 20 samples at every
@@ -237,8 +238,9 @@ that order wherever five figures are given.
        the vss rail, and Kelvin senses on repcg, repcs, sensea and senseb.
        ``signoff/wiring.toml`` runs the rc extraction at tt and ss_hot_bcs:
        drops of 4.98 and 6.46 mV on vdd and 6.49 and 8.35 mV on vss, gain
-       13.74 and 14.69 dB, S11 -11.69 and -11.05 dB, imbalance +0.55 and
-       +0.62 dB, phase 185.4 and 189.8 deg, every row met. Open for the load
+       13.74 and 14.69 dB, S11 -11.69 and -11.05 dB, imbalance +0.57 and
+       +0.65 dB, phase 185.6 and 189.9 deg, every row met (the phase at
+       ss_hot_bcs by 0.07 deg). Open for the load
        array's drain tracks, which stay under-sized (DR32).
      - ``signoff/wiring.toml``; ``wiring`` in ``signoff/pending``
    * - DR17

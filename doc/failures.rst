@@ -873,12 +873,13 @@ over the outp track put outp at 74.0 fF, and the rc run gave an imbalance of
 It was removed. The array's tracks stay as drawn and are listed as open,
 since room for them needs a taller row pitch.
 
-The rc run of ``signoff run signoff/wiring.toml`` on the core as committed
-(scratch in the working tree before the antenna diode landed, then again
-after it) gives drops of 4.98 and 6.46 mV on vdd and 6.49 and 8.35 mV on vss,
+On the core as committed, ``signoff run signoff/wiring.toml`` (clean-clone
+CI run) gives drops of 4.98 and 6.46 mV on vdd and 6.49 and 8.35 mV on vss,
 a gain of 13.74 and 14.69 dB, S11 of -11.69 and -11.05 dB, an imbalance of
-+0.55 and +0.62 dB and a phase of 185.4 and 189.8 deg at tt and ss_hot_bcs:
-every row of the configuration is met, the phase at ss_hot_bcs by 0.2 deg.
++0.57 and +0.65 dB and a phase of 185.6 and 189.9 deg at tt and ss_hot_bcs.
+Every row of the configuration is met, the phase at ss_hot_bcs by 0.07 deg.
+A run of the working tree before the benches' guess named the core's loops
+gave +0.55 and +0.62 dB and 185.4 and 189.8 deg, with the same drops.
 
 Antenna diode
 ~~~~~~~~~~~~~

@@ -151,8 +151,8 @@ ss_hot_bcs. Its drops bench (`scripts/drops.py`, tests in
 bench's live-bias guess, fails if the core draws under 1 mA, and prints, for
 each supply, the drop from its pin to the piece of the net in the core that
 lies furthest from it (a piece past its pin counts negative); the ac bench
-gives the ac rows on the same netlist. On the core as committed (`signoff run signoff/wiring.toml`, this
-tree, rc extraction):
+gives the ac rows on the same netlist. On the core as committed (`signoff run signoff/wiring.toml` in the
+clean-clone CI run of this tree, rc extraction):
 
 | Row | tt | ss_hot_bcs | Limit |
 |---|---|---|---|
@@ -160,8 +160,8 @@ tree, rc extraction):
 | drop_vss (mV) | 6.49 (the senseb sink's source) | 8.35 (an Rb unit's end) | 10 |
 | gain (dB) | 13.74 | 14.69 | 13 |
 | s11 (dB) | -11.69 | -11.05 | -9 |
-| imbalance (dB) | +0.55 | +0.62 | -1 to 1 |
-| phase (deg) | 185.4 | 189.8 | 170 to 190 |
+| imbalance (dB) | +0.57 | +0.65 | -1 to 1 |
+| phase (deg) | 185.6 | 189.9 | 170 to 190 |
 
 The rc extraction keeps M1, M2 and M2c split finger by finger, since the
 regrouping reads the C-only netlist; the split devices carry a fraction of
@@ -196,12 +196,13 @@ had 44.6, 63.9 and 64.1 fF, and the schematic estimates 20, 15 and 15 fF.
 
 ## Results
 
-Each cell gives the extracted core first and the schematic second. The extracted figures come from `signoff run signoff/maglessbalun.toml` and
-`signoff run signoff/lna_core.toml` on this tree, the redrawn core: lna_core
-from its layout (C only) with
-the fingers of its multi-finger devices regrouped into the schematic's
-instances (`make extracted`), bias_gm from its schematic, so signoff's own
-table labels every row "on the schematic". The schematic figures come from
+Each cell gives the extracted core first and the schematic second. The
+extracted figures come from `signoff run signoff/maglessbalun.toml` and
+`signoff run signoff/lna_core.toml` on this tree, the redrawn core (the
+clean-clone CI run at 3388538 gave the same values). lna_core is taken from
+its layout (C only) with the fingers of its multi-finger devices regrouped
+into the schematic's instances (`make extracted`), and bias_gm from its
+schematic, so signoff's own table labels every row "on the schematic". The schematic figures come from
 `signoff sim signoff/maglessbalun.toml ac noise psrr loop startup function
 model --schematic` (the first step of `make results`) on the same tree, with
 the estimated wire loads of `cells/lna_core_wired.spice`. The corners are tt
@@ -243,7 +244,7 @@ of a record file, so it reports the row as an error (no such file) under its
 pending entry.
 
 The balance was centred on the core as first drawn. The redraw moved the
-extracted imbalance by -0.08 to -0.11 dB at each corner, the gain by -0.07 to -0.10 dB and S11 by 0.12 to 0.16 dB (against the clean-clone run at 2fce2ad:
+extracted imbalance by -0.08 to -0.11 dB at each corner, the gain by -0.07 to -0.10 dB and S11 by 0.12 to 0.16 dB (against the clean-clone run at 2fce2ad, before the redraw:
 -0.25, -0.28, -0.41, -0.18 and +0.36 dB of imbalance, a least gain of
 13.62 dB), so the schematic, whose wire loads are estimates, reads 0.4 to 0.7 dB higher in imbalance. The extracted core has 0.03 dB more gain than the
 schematic and 0.3 dB less noise at tt, and 0.8 to 1.6 dB better S11.
@@ -434,11 +435,11 @@ runner have known-answer and bad-input tests (`tests/test_modelfit.py`,
 `tests/test_model_bench.py`), and the compiled model is checked against its
 own equations on a card of round values.
 
-On the extracted core (the CI run at 2fce2ad) the model's gain is 0.12 to
+On the redrawn core (the CI run at 3388538) the model's gain is 0.12 to
 0.19 dB below the whole circuit's at the five corners, and its IIP3 is
--5.4 dBm at tt (-2.2 to -6.6 dBm over the corners). The core block's own
-two-tone run, with the outputs unloaded, gives -6.2 dBm at tt (-3.0 to
--7.6 dBm), so the model reads 0.7 to 1.0 dB higher than the block. The model bench takes about
+-5.3 dBm at tt (-2.2 to -6.5 dBm over the corners). The core block's own
+two-tone run, with the outputs unloaded, gives -6.1 dBm at tt (-2.9 to
+-7.5 dBm), so the model reads 0.7 to 0.9 dB higher than the block. The model bench takes about
 a minute a corner.
 
 The planted fault `tests/faults/bias_lines_crossed.patch` crosses icg and ild
@@ -496,19 +497,21 @@ signoff` and schematic runs that it starts, and `make datasheet` builds
 layout, runs the rule measurement and `signoff run` on each configuration in
 `signoff/`, and prints `signoff/pending`.
 
-The whole of `.ci/run` on a clean clone, with an empty HOME, took 11 min 56 s
-on 8 cores at 2fce2ad, with no other job on the machine, and 15 min 19 s at
-6c2b2e7 (documents only changed, every figure the same). The spec check of
-`signoff/maglessbalun.toml` took 564 s (five corners, 200 mismatch runs of
-the ac and psrr benches, the model bench at each corner) and its fault reruns
-of the start-up and model benches 103 s (706 s and 160 s in the second run); `signoff/lna_core.toml` took under a
-minute. Alone at tt on one thread (`signoff sim`, nominal sample, this tree)
-the start-up bench takes 188 s, the longest, the loop bench 42 s and the
+The whole of `.ci/run` on a clean clone, with an empty HOME, took 15 min 26 s
+on 8 cores at 3388538, the redrawn core, with no other job on the machine
+(318 tests). The spec check of `signoff/maglessbalun.toml` took 561 s (five
+corners, 200 mismatch runs of the ac and psrr benches, the model bench at
+each corner) and its fault reruns 105 s; `signoff/wiring.toml` took 163 s
+(the rc extraction, the drops and ac benches at two corners), and
+`signoff/lna_core.toml`, the layout, the rule measurement and the antenna
+deck about a minute together. At tt with one thread a run (`signoff sim`,
+nominal sample, this tree) the start-up bench took 201 s beside the function
+and ac benches, the longest; earlier, alone, the loop bench took 42 s and the
 swept psrr bench 25 s. The start-up bench's slow ramp takes a step of at
 most 0.25 us, which gives the settling times of a 50 ns step within 0.03 us
 at a third of the time. An earlier run at four corners, with the 50 ns step,
-took 31 min 28 s. `signoff/lna_core.toml` ends SIGNOFF PASS and
-`signoff/maglessbalun.toml` SIGNOFF OPEN.
+took 31 min 28 s. `signoff/lna_core.toml` and `signoff/wiring.toml` end
+SIGNOFF PASS and `signoff/maglessbalun.toml` SIGNOFF OPEN.
 
 ## Verification
 
