@@ -943,9 +943,28 @@ the row can't be met by placement alone. A loop that holds the DC levels of
 outp and outn equal to the ratio of the loads themselves, instead of those of
 the replicas, sets M2's current through M2, so that its errors and the
 replicas' drop out: with their mismatch off, the spread at tt is -0.67 to
-+0.14 dB (sigma 0.22 dB), inside the limit. That loop is a change of the
-replica block and of the load array's rows, and is not made here; the row
-stays in ``signoff/pending`` with the five-corner figures of the redrawn core.
++0.14 dB (sigma 0.22 dB), inside the limit. A scratch prototype on the schematic (``--schematic``, 20 samples, a copy of
+the cells in which the replica OTA's pair takes its gates from outp and outn
+through 20 kohm each, the replicas left running beside it) gave:
+
+==========  =========================  =========================
+Corner      imbalance, as committed    imbalance, pair on outputs
+==========  =========================  =========================
+tt          -0.401..+1.002 (0.332)     +0.481..+0.945 (0.122)
+ss_cold     -0.281..+0.970 (0.336)     +0.396..+0.908 (0.137)
+ff_cold     +0.031..+1.566 (0.365)     +0.943..+1.450 (0.122)
+==========  =========================  =========================
+
+(dB, sigma in brackets). The sigma falls to about a third, and the nominal
+balance moves by +0.4 to +0.5 dB, because the outputs then sit at one DC
+level where the replicas had put outn 13 mV under outp, and the least gain
+at ff_cold falls from 13.74 to 13.47 dB. It was not kept: the replicas would
+then carry their 3 mA for nothing, the balance needs centring again, the
+20 kohm with the pair's gate (320 um by 4 um of thick oxide, some pF) puts a pole near the loop's crossover,
+and the loop bench's break at loopa-loopb no longer opens this loop. That
+loop is a change of the replica block and of the load array's rows, and is
+not made here; the row stays in ``signoff/pending`` with the five-corner
+figures of the redrawn core.
 
 Planted fault at ss_cold on the redrawn core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

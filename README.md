@@ -320,7 +320,10 @@ group (`doc/failures.rst`, Balance under mismatch on the redrawn core) put
 CG and CS replicas and on their loads: random errors, which placement in
 common centroid does not change. With those devices' mismatch off the
 spread at tt is -0.67 to +0.14 dB (sigma 0.22 dB), so the row waits for a
-loop that sets M2's current from the outputs' own DC levels.
+loop that sets M2's current from the outputs' own DC levels. A scratch
+prototype of that loop on the schematic (the replica OTA's pair on outp and
+outn through 20 kohm) cut the sigma at tt from 0.33 to 0.12 dB and moved the
+balance by +0.5 dB; it was not kept (`doc/failures.rst`).
 
 ![Gain, S11 and noise figure against frequency, extracted core](doc/plots/band_extracted.png)
 
