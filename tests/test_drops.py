@@ -20,6 +20,32 @@ def run_case(tmp_path, name):
     return drops.simulate(tmp_path, tmp_path / name)
 
 
+@pytest.fixture
+def known_raw(tmp_path):
+    """The operating point that ngspice writes for known.sp, as text."""
+    return run_case(tmp_path, "known.sp")
+
+
+def value_lines(text):
+    """The line numbers of the values after the Values: line."""
+    lines = text.splitlines()
+    start = lines.index("Values:") + 1
+    return lines, [n for n in range(start, len(lines)) if lines[n].strip()]
+
+
+def garbled(text):
+    # the third value, v(xdut.xcore.vdd__far), with letters O for its zeros
+    lines, values = value_lines(text)
+    lines[values[2]] = lines[values[2]].replace("0", "O")
+    return "\n".join(lines) + "\n"
+
+
+def truncated(text):
+    # the last two values cut off, as a write that stopped early leaves it
+    lines, values = value_lines(text)
+    return "\n".join(lines[:values[-2]]) + "\n"
+
+
 def piece_values(pairs):
     return {"v(vdd)": 1.2, **{f"v({CORE}.{name})": value for name, value in pairs}}
 
@@ -39,8 +65,8 @@ def test_known_net(tmp_path):
     assert drop == pytest.approx(0.042, abs=1e-6)
 
 
-def test_known_raw_file():
-    values = drops.read_op((CASES / "known.raw").read_text())
+def test_known_raw_file(known_raw):
+    values = drops.read_op(known_raw)
     assert len(values) == 7
     assert values[f"v({CORE}.vss__near)"] == pytest.approx(0.018)
     assert values["i(vdd)"] == pytest.approx(-6e-3)
@@ -98,8 +124,8 @@ def test_other_nets_and_levels_are_not_pieces():
 
 # missing or garbled input
 
-def test_no_piece_fails():
-    values = drops.read_op((CASES / "no_pieces.raw").read_text())
+def test_no_piece_fails(tmp_path):
+    values = drops.read_op(run_case(tmp_path, "no_pieces.sp"))
     with pytest.raises(drops.DropsError, match="no piece"):
         drops.worst_drop(values, CORE, "vdd", "vdd", 1)
 
@@ -111,10 +137,15 @@ def test_missing_port_fails():
         drops.worst_drop(values, CORE, "vdd", "vdd", 1)
 
 
-@pytest.mark.parametrize("name", ["garbled.raw", "truncated.raw", "failing.sp"])
-def test_unreadable_operating_point_fails(name):
+@pytest.mark.parametrize("spoil", [garbled, truncated])
+def test_unreadable_operating_point_fails(known_raw, spoil):
     with pytest.raises(drops.DropsError):
-        drops.read_op((CASES / name).read_text())
+        drops.read_op(spoil(known_raw))
+
+
+def test_deck_text_is_no_operating_point():
+    with pytest.raises(drops.DropsError):
+        drops.read_op((CASES / "failing.sp").read_text())
 
 
 def test_empty_operating_point_fails():
@@ -122,14 +153,16 @@ def test_empty_operating_point_fails():
         drops.read_op("")
 
 
-def test_extra_value_fails():
-    text = (CASES / "known.raw").read_text() + "\t1.000000000000000e+00\n"
+def test_extra_value_fails(known_raw):
+    text = known_raw + "\t1.000000000000000e+00\n"
     with pytest.raises(drops.DropsError, match="values"):
         drops.read_op(text)
 
 
-def test_value_that_is_not_a_number_fails():
-    text = (CASES / "known.raw").read_text().replace("1.170000000000000e+00", "nan", 1)
+def test_value_that_is_not_a_number_fails(known_raw):
+    lines, values = value_lines(known_raw)
+    lines[values[3]] = "\tnan"
+    text = "\n".join(lines) + "\n"
     with pytest.raises(drops.DropsError, match="nan"):
         drops.read_op(text)
 
