@@ -238,9 +238,10 @@ that order wherever five figures are given.
        the vss rail, and Kelvin senses on repcg, repcs, sensea and senseb.
        ``signoff/wiring.toml`` runs the rc extraction at tt and ss_hot_bcs:
        drops of 4.98 and 6.46 mV on vdd and 6.49 and 8.35 mV on vss, gain
-       13.74 and 14.69 dB, S11 -11.69 and -11.05 dB, imbalance +0.57 and
-       +0.65 dB, phase 185.6 and 189.9 deg, every row met (the phase at
-       ss_hot_bcs by 0.07 deg). Open for the load
+       13.74 and 14.69 dB, S11 -11.69 and -11.05 dB, imbalance +0.56 to
+       +0.57 and +0.63 to +0.65 dB, phase 185.4 to 185.6 and 189.8 to
+       189.9 deg over three CI runs, every row met (the phase at ss_hot_bcs by
+       0.07 to 0.22 deg). Open for the load
        array's drain tracks, which stay under-sized (DR32).
      - ``signoff/wiring.toml``; ``wiring`` in ``signoff/pending``
    * - DR17

@@ -874,12 +874,16 @@ It was removed. The array's tracks stay as drawn and are listed as open,
 since room for them needs a taller row pitch.
 
 On the core as committed, ``signoff run signoff/wiring.toml`` (clean-clone
-CI run) gives drops of 4.98 and 6.46 mV on vdd and 6.49 and 8.35 mV on vss,
-a gain of 13.74 and 14.69 dB, S11 of -11.69 and -11.05 dB, an imbalance of
-+0.57 and +0.65 dB and a phase of 185.6 and 189.9 deg at tt and ss_hot_bcs.
-Every row of the configuration is met, the phase at ss_hot_bcs by 0.07 deg.
-A run of the working tree before the benches' guess named the core's loops
-gave +0.55 and +0.62 dB and 185.4 and 189.8 deg, with the same drops.
+CI runs at 3388538, 1cc4f6d and eb16ba7) gives drops of 4.98 and 6.46 mV on vdd and
+6.49 and 8.35 mV on vss, a gain of 13.74 and 14.69 dB, S11 of -11.69 and
+-11.05 dB, an imbalance of +0.56 to +0.57 and +0.63 to +0.65 dB and a phase
+of 185.4 to 185.6 and 189.8 to 189.9 deg at tt and ss_hot_bcs. Every row of
+the configuration is met, the phase at ss_hot_bcs by 0.07 to 0.22 deg. The
+runs differ in the ac figures only, by up to 0.02 dB and 0.15 deg, with
+the same layout and the same C-only figures: the rc netlists of two runs hold
+the same number of lines but split and name the wiring's pieces and their
+capacitors differently, so the rc run is not repeatable to that level; a working-tree run before the benches' guess named the
+core's loops came within 0.005 dB and 0.01 deg of the second.
 
 Antenna diode
 ~~~~~~~~~~~~~

@@ -152,7 +152,8 @@ bench's live-bias guess, fails if the core draws under 1 mA, and prints, for
 each supply, the drop from its pin to the piece of the net in the core that
 lies furthest from it (a piece past its pin counts negative); the ac bench
 gives the ac rows on the same netlist. On the core as committed (`signoff run signoff/wiring.toml` in the
-clean-clone CI run of this tree, rc extraction):
+clean-clone CI runs at 3388538, 1cc4f6d and eb16ba7, rc extraction; where
+they differ, the range is given):
 
 | Row | tt | ss_hot_bcs | Limit |
 |---|---|---|---|
@@ -160,13 +161,18 @@ clean-clone CI run of this tree, rc extraction):
 | drop_vss (mV) | 6.49 (the senseb sink's source) | 8.35 (an Rb unit's end) | 10 |
 | gain (dB) | 13.74 | 14.69 | 13 |
 | s11 (dB) | -11.69 | -11.05 | -9 |
-| imbalance (dB) | +0.57 | +0.65 | -1 to 1 |
-| phase (deg) | 185.6 | 189.9 | 170 to 190 |
+| imbalance (dB) | +0.56 to +0.57 | +0.63 to +0.65 | -1 to 1 |
+| phase (deg) | 185.4 to 185.6 | 189.8 to 189.9 | 170 to 190 |
 
 The rc extraction keeps M1, M2 and M2c split finger by finger, since the
 regrouping reads the C-only netlist; the split devices carry a fraction of
 their gate resistance (DR17), so these ac figures are not those of the
-regrouped rows below. The core as first drawn gave 367.8 mV on vdd, 96.7 mV on
+regrouped rows below. The three CI runs, with the same layout, gave ac figures
+0.02 dB and 0.15 deg apart while every C-only figure was the same: the rc
+netlist that signoff extracts splits and names the wiring's pieces and their
+capacitors differently from one run to the next (its line count the same),
+so the rc run is not repeatable to that level; the phase at ss_hot_bcs sits 0.07 to
+0.22 deg inside its limit. The core as first drawn gave 367.8 mV on vdd, 96.7 mV on
 vss and a gain of 6.6 dB at tt on the same run; `doc/failures.rst` gives the
 steps between.
 
@@ -502,7 +508,8 @@ layout, runs the rule measurement and `signoff run` on each configuration in
 
 The whole of `.ci/run` on a clean clone, with an empty HOME, took 15 min 26 s
 on 8 cores at 3388538, the redrawn core, with no other job on the machine
-(318 tests). The spec check of `signoff/maglessbalun.toml` took 561 s (five
+(318 tests), 15 min 23 s at 1cc4f6d and 16 min 31 s at eb16ba7 (the spec
+check 626 s there). The spec check of `signoff/maglessbalun.toml` took 561 s (five
 corners, 200 mismatch runs of the ac and psrr benches, the model bench at
 each corner) and its fault reruns 105 s; `signoff/wiring.toml` took 163 s
 (the rc extraction, the drops and ac benches at two corners), and
