@@ -15,8 +15,8 @@ CORE = "xdut.xcore"
 PORTS = {"vdd": ("vdd", 1), "vss": ("0", -1)}
 
 # a dead bias leaves the core next to no current, while a live core on resistive
-# wiring can draw well under the schematic's 8 to 13 mA, so the bound is the ac
-# bench's own
+# wiring can draw well under the schematic's 8 to 13 mA; the live-point check of
+# the row benches judges the rest
 LEAST_IDD_MA = 1.0
 
 ERROR_LINE = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted|no such (vector|plot)"
@@ -47,6 +47,8 @@ def write_deck(run, header, netlist):
         "xdut vdd 0 rfin outp outn maglessbalun",
         "vsrc src 0 dc 0 ac 1",
         f".include {ROOT / 'benches' / 'live_bias.inc'}",
+        # the row benches' own check that this is the point the supply ramp reaches
+        f".include {ROOT / 'benches' / 'live_op.inc'}",
         "",
         ".control",
         "op",

@@ -194,6 +194,7 @@ def test_deck_holds_no_schematic_copy_of_the_core(tmp_path):
     deck = drops.write_deck(tmp_path, "header.spice", "cells.spice").read_text()
     top = (tmp_path / "top.spice").read_text()
     assert ".include cells.spice" in deck
+    assert deck.index("live_bias.inc") < deck.index("live_op.inc") < deck.index(".control")
     assert "maglessbalun.spice" not in deck
     assert ".include" not in top.lower()
     assert ".subckt maglessbalun" in top

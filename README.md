@@ -148,7 +148,9 @@ the open part of `wiring` in `signoff/pending`.
 extracted by Magic with its wiring resistance (`parasitics = "rc"`) at tt and
 ss_hot_bcs. Its drops bench (`scripts/drops.py`, tests in
 `tests/test_drops.py`) solves the whole LNA's operating point from the ac
-bench's live-bias guess, fails if the core draws under 1 mA, and prints, for
+bench's live-bias guess, fails if the core draws under 1 mA or if the point is
+not the one that the end of a supply ramp reaches (`benches/live_op.inc`, as
+the row benches), and prints, for
 each supply, the drop from its pin to the piece of the net in the core that
 lies furthest from it (a piece past its pin counts negative); the ac bench
 gives the ac rows on the same netlist. On the core as committed (`signoff run signoff/wiring.toml` in the
