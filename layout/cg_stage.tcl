@@ -202,6 +202,9 @@ proc cg_stage {} {
 
     # capacitor banks: xcg beside the m1 gate line, xcb above the bias devices
     device xcg cap_cmim 1.0 4.0 w 30 l 30 nx 3 ny 2
+    # a place on the top right xcg plate (topmetal1, vg1), below its top edge at 66.5,
+    # where the top reaches vg1 for the antenna diode
+    mark vg1_plate metal6 91.0 60.0 93.0 66.5
     foreach column {0 1} {
         set edge [expr {1.0 + 31.8 * $column}]
         rect metal6 [expr {$edge + 30.4}] 18.0 [expr {$edge + 32.6}] 21.0

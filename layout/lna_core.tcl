@@ -231,8 +231,8 @@ proc lna_core {} {
 
     # antenna diode on vg1, the M1 gate: the p+ diode in the load array's well,
     # its ring tied to the array's vdd strap; vg1 comes up on topmetal1 from the
-    # top right plate of the xcg bank, which ends at x 95.0, y 66.5, and crosses
-    # the channel clear of outp and outn. it carries no DC current
+    # top right plate of the xcg bank and crosses the channel clear of outp and
+    # outn. it carries no DC current
     lassign [lna_core_port xload vdd_strap] sx1 sy1
     set dx [expr {$sx1 - 2.6}]
     set dy [expr {$sy1 + 0.5}]
@@ -242,8 +242,9 @@ proc lna_core {} {
     set vx [expr {$dx - 3.0}]
     stack $vx [expr {$dy + 0.545}] [expr {$vx + 1.0}] [expr {$dy + 1.545}] 2 6
     rect metal2 $vx [expr {$dy + 0.845}] [expr {$dx + 1.2}] [expr {$dy + 1.245}]
-    rect metal6 91.0 60.0 93.0 [expr {$dy + 2.045}]
-    rect metal6 91.0 [expr {$dy + 0.045}] [expr {$vx + 1.5}] [expr {$dy + 2.045}]
+    lassign [lna_core_port xcg vg1_plate] px1 py1 px2
+    rect metal6 $px1 $py1 $px2 [expr {$dy + 2.045}]
+    rect metal6 $px1 [expr {$dy + 0.045}] [expr {$vx + 1.5}] [expr {$dy + 2.045}]
 
     # servo and bias ports: east from the array, then up to the top edge
     set track 1.5
