@@ -13,6 +13,7 @@ xcs outn rfin loopa vb2 vss cs_stage
 xload vdd vss outp outn repcg repcs ild iserv srva srvb triode_load
 xrep vdd vss vb1 vb2 repcg repcs iota loopa loopb replica_loop
 xcvb vdd vb2 cap_cmim w=19u l=19u
+xct outp vss cap_cmim w=2u l=2u
 xda vg1 vdd dpantenna w=0.45u l=0.45u
 
 * core nets

@@ -229,6 +229,16 @@ proc lna_core {} {
     stack [expr {$cap_x + 9.0}] [expr {$top - 2.0}] [expr {$cap_x + 11.0}] [expr {$top - 1.0}] 2 6
     rect metal6 [expr {$cap_x + 8.5}] [expr {$cap_y + 19.0}] [expr {$cap_x + 11.5}] [expr {$top - 0.5}]
 
+    # phase trim on outp in the channel beside the outp riser: its metal5 plate
+    # joins the xcb bank's vss plates below, its topmetal1 plate the riser
+    lassign [lna_core_port xcg outp] rx1 ry1 rx2 ry2
+    set tx [expr {$rx1 - 7.0}]
+    set ty [expr {$ry2 + 1.0}]
+    device xct cap_cmim $tx $ty w 2 l 2
+    rect metal5 $tx [expr {$ry2 - 1.6}] [expr {$tx + 3.2}] [expr {$ty + 0.1}]
+    stack $rx1 [expr {$ty + 1.0}] $rx2 [expr {$ty + 2.2}] 3 6
+    rect metal6 [expr {$tx + 0.78}] [expr {$ty + 0.78}] $rx1 [expr {$ty + 2.42}]
+
     # antenna diode on vg1, the M1 gate: the p+ diode in the load array's well,
     # its ring tied to the array's vdd strap; vg1 comes up on topmetal1 from the
     # top right plate of the xcg bank and crosses the channel clear of outp and
