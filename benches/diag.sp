@@ -4,6 +4,9 @@ maglessbalun diagnostics: operating points, load resistances, noise contribution
 .include benches/harness.inc
 xdut vdd 0 rfin outp outn maglessbalun
 vsrc src 0 dc 0 ac 1
+* the live bias point as the guess, and the check that it is the point the supply ramp reaches
+.include benches/live_bias.inc
+.include benches/live_op.inc
 
 * test current across the cg device (drain outp, source rfin), and a dc step into each output
 icancel outp rfin dc 0 ac 0

@@ -139,7 +139,7 @@ Rows not met
      - Worst, extracted
      - Reason
    * - Noise figure, at most 4.5 dB
-     - 7.42 dB at ss_hot (6.39 dB at tt)
+     - 7.43 dB at ss_hot (6.39 dB at tt)
      - The triode loads give about half of the differential noise. The same
        core with rppd loads of the same incremental resistance gives 4.77 dB
        at tt on the schematic. See the noise analysis below.
@@ -149,9 +149,9 @@ Rows not met
        faster than vdd over the end of the ramp and M1's drain conductance
        moves I1.
    * - Imbalance under mismatch, within 1 dB
-     - -1.639 dB at ss_cold, 8 of 100 samples
-     - The nominal balance spans -0.52 to +0.28 dB over the corners, and the
-       samples add 0.44 dB (one sigma, tt), 0.38 dB of it from M2, the CG
+     - -1.450 dB at ss_cold, 9 of 100 samples
+     - The nominal balance spans -0.74 to +0.15 dB over the corners, and the
+       samples add about 0.4 dB (one sigma, tt), most of it from M2, the CG
        and CS replicas and their loads, whose random errors move M2's
        current from the CG stage's.
    * - Noise figure at tt, at most 3 dB (stretch)
@@ -250,10 +250,11 @@ over and under the core with their pins on them, the load array is strapped
 in TopMetal1 and TopMetal2, and the replica and servo senses are Kelvin
 lines. On the rc extraction (``signoff run signoff/wiring.toml``) the worst
 drops are 6.46 mV on vdd and 8.35 mV on vss (ss_hot_bcs), and gain, S11,
-imbalance and phase hold at tt and ss_hot_bcs. The project's own script
+imbalance and phase hold at tt and ss_hot_bcs, the phase with the help of a
+7 fF MIM trim on outp. The project's own script
 measures the latch-up tie distance (10.8 um at worst against 20 um) and the
 wide-metal spaces. The extracted wiring loads rfin with 48.2 fF, outp with
-69.7 fF and outn with 66.8 fF.
+71.0 fF and outn with 66.8 fF.
 
 Model
 -----

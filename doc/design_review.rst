@@ -14,7 +14,7 @@ from the extracted core unless the schematic is named, and name their run;
 ``.ci/run`` on a clean clone at 2fce2ad, with lna_core from its layout, its
 fingers regrouped into the schematic's instances, and bias_gm from its
 schematic; ``signoff run``, this tree, means the same run on the redrawn
-core, whose clean-clone CI run at 3388538 gave the same values. The corners are tt, ss_hot, ss_cold, ss_hot_bcs and ff_cold, in
+core with its phase trim, in the clean-clone CI run at f7e0a94. The corners are tt, ss_hot, ss_cold, ss_hot_bcs and ff_cold, in
 that order wherever five figures are given.
 
 .. list-table::
@@ -35,7 +35,7 @@ that order wherever five figures are given.
      - Confirmed. The loads are the largest term at every corner (47 percent
        of the differential noise at tt, diag bench). Every lever of the plan
        was spent, and four attempts are recorded in ``doc/failures.rst``. NF
-       is 6.39, 7.42, 5.47, 7.32 and 5.74 dB (``signoff run``). The same core with rppd loads of the same incremental
+       is 6.39, 7.43, 5.48, 7.34 and 5.74 dB (``signoff run``, this tree). The same core with rppd loads of the same incremental
        resistance (scratch run) gives 4.77 dB at tt and 5.38 dB at ss_hot.
        Open, with the analysis in the README.
      - ``nf`` at every corner, the diag bench's contribution tables
@@ -67,8 +67,8 @@ that order wherever five figures are given.
      - M2 and M2c were sized from four-corner runs for equal output amplitudes
        at 4 GHz, with M1 at M2's length, and the replica loop sets only the
        current ratio. The CS replica, with one of its thirty-two units left
-       idle, centres the extracted core. The nominal imbalance is -0.52 to
-       +0.28 dB over the corners on the redrawn core (``signoff run``, this
+       idle, centres the extracted core. The nominal imbalance is -0.74 to
+       +0.15 dB over the corners on the redrawn core (``signoff run``, this
        tree). Closed; see DR11.
      - ``imbalance`` at every corner
    * - DR5
@@ -79,7 +79,7 @@ that order wherever five figures are given.
        Rinc/Rdc of about 1.6 by the servo, and every array built of repeated
        instances, because the kit's mismatch model draws one length error for
        each instance. A scratch attribution (mismatch switched off group by
-       group with the kit's ``mm_ok``) guided it. The attribution at tt (schematic) fell from 0.45 to 0.28 dB of sigma. On the redrawn core the imbalance spans -1.639 to +0.854 dB over 100 samples, 8 outside (``signoff run``, this tree), and the same attribution on the extracted core at tt puts 0.38 of its 0.44 dB of sigma on M2, the replicas and their loads (``doc/failures.rst``). Open.
+       group with the kit's ``mm_ok``) guided it. The attribution at tt (schematic) fell from 0.45 to 0.28 dB of sigma. On the redrawn core the imbalance spans -1.450 to +0.742 dB over 100 samples, 9 outside (``signoff run``, this tree), and the same attribution on the extracted core at tt, before the phase trim, puts 0.38 of its 0.44 dB of sigma on M2, the replicas and their loads (``doc/failures.rst``). Open.
      - ``imbalance_mismatch`` and ``phase_mismatch``, 20 samples at every
        corner, and the samples of ``psrr``
    * - DR6
@@ -89,9 +89,9 @@ that order wherever five figures are given.
      - serious
      - Rb is 173 ohm, M1 is 0.13 um long, and the icg output's cascode is
        regulated. vb1 was 0.85 V at ss_hot (diag bench, schematic, before the
-       bias took rsil), and the least gain there is 13.52 dB on the redrawn
+       bias took rsil), and the least gain there is 13.41 dB on the redrawn
        core (``signoff run``, this tree). ss_hot_bcs is now a corner of CI and
-       holds its gain, match and phase (14.77 dB, -13.08 dB, 179.8 deg), and the two other
+       holds its gain, match and phase (14.68 dB, -13.02 dB, 178.8 deg), and the two other
        crossings hold their rows (``doc/crossings.rst``). Closed.
      - ``function``, ``gain`` and ``s11`` at ss_hot and ss_hot_bcs, and the
        crossing runs
@@ -191,9 +191,9 @@ that order wherever five figures are given.
      - Replica and load mismatch break the imbalance rows (sigma 0.95 dB at
        tt in the first circuit, about 0.45 dB needed).
      - serious
-     - As DR5. On the redrawn core imbalance_mismatch spans -1.639 to
-       +0.854 dB, 8 samples of 100 outside, and phase_mismatch 172.2 to
-       185.0 deg, inside (``signoff run``, this tree). Open.
+     - As DR5. On the redrawn core imbalance_mismatch spans -1.450 to
+       +0.742 dB, 9 samples of 100 outside, and phase_mismatch 171.2 to
+       182.4 deg, inside (``signoff run``, this tree). Open.
      - ``imbalance_mismatch`` and ``phase_mismatch``, 20 samples at every
        corner
    * - DR15
@@ -238,10 +238,11 @@ that order wherever five figures are given.
        the vss rail, and Kelvin senses on repcg, repcs, sensea and senseb.
        ``signoff/wiring.toml`` runs the rc extraction at tt and ss_hot_bcs:
        drops of 4.98 and 6.46 mV on vdd and 6.49 and 8.35 mV on vss, gain
-       13.74 and 14.69 dB, S11 -11.69 and -11.05 dB, imbalance +0.56 to
-       +0.57 and +0.63 to +0.65 dB, phase 185.4 to 185.6 and 189.8 to
-       189.9 deg over three CI runs, every row met (the phase at ss_hot_bcs by
-       0.07 to 0.22 deg). Open for the load
+       13.63 and 14.58 dB, S11 -11.69 and -11.05 dB, imbalance +0.39 and
+       +0.47 dB, phase 184.4 and 188.9 deg (CI run at f7e0a94), every row
+       met. Before the 7 fF phase trim on outp the phase at ss_hot_bcs was
+       189.77 to 190.03 deg over four CI runs, the rc extraction not being
+       repeatable run to run. Open for the load
        array's drain tracks, which stay under-sized (DR32).
      - ``signoff/wiring.toml``; ``wiring`` in ``signoff/pending``
    * - DR17

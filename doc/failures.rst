@@ -873,12 +873,12 @@ over the outp track put outp at 74.0 fF, and the rc run gave an imbalance of
 It was removed. The array's tracks stay as drawn and are listed as open,
 since room for them needs a taller row pitch.
 
-On the core as committed, ``signoff run signoff/wiring.toml`` (clean-clone
-CI runs at 3388538, 1cc4f6d and eb16ba7) gives drops of 4.98 and 6.46 mV on vdd and
+Before the phase trim below, ``signoff run signoff/wiring.toml`` (clean-clone
+CI runs at 3388538, 1cc4f6d and eb16ba7) gave drops of 4.98 and 6.46 mV on vdd and
 6.49 and 8.35 mV on vss, a gain of 13.74 and 14.69 dB, S11 of -11.69 and
 -11.05 dB, an imbalance of +0.56 to +0.57 and +0.63 to +0.65 dB and a phase
 of 185.4 to 185.6 and 189.8 to 189.9 deg at tt and ss_hot_bcs. Every row of
-the configuration is met, the phase at ss_hot_bcs by 0.07 to 0.22 deg. The
+the configuration was met, the phase at ss_hot_bcs by 0.07 to 0.22 deg. The
 runs differ in the ac figures only, by up to 0.02 dB and 0.15 deg, with
 the same layout and the same C-only figures: the rc netlists of two runs hold
 the same number of lines but split and name the wiring's pieces and their
@@ -983,3 +983,33 @@ output (loopa, 0.6 V) and the servo's gate line (srva, 0.15 V). The faulted
 circuit then solved at the ramp's point (0.75 mV off) with a gain of 5.85 dB,
 the fault is caught at every corner, and the unfaulted ac bench at ss_cold gave
 the same figures to 1e-6 dB with and without the new guess.
+
+Phase on the rc extraction at ss_hot_bcs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Four clean-clone CI runs of the same layout gave a phase of 189.93, 189.78,
+189.77 and 190.03 deg at ss_hot_bcs on the rc extraction, so the last run
+failed ``signoff/wiring.toml``. The rc netlist that signoff extracts names and
+splits the wiring's pieces differently from one run to the next, which moves
+the ac figures by up to 0.02 dB and 0.26 deg, and the row stood within that of
+its limit. The rc extraction also keeps M1, M2 and M2c finger by finger, which
+on the C-only netlist reads 7 deg higher than the regrouped one, so the rc
+phase sits about 10 deg above the regrouped figure. Fix: a phase trim on
+outp, the kit generator's smallest MIM (2 um a side, about 7 fF), drawn
+beside the outp riser. On the regrouped netlist (nominal sample, scratch
+``signoff sim`` of the ac bench) it moved the phase by -1.0 to -1.2 deg and the
+imbalance by -0.13 to -0.22 dB at the five corners, and the least gain by
+-0.08 to -0.12 dB; on the rc extraction the phase at ss_hot_bcs fell to
+188.88 deg. The clean-clone CI run at f7e0a94 gives 184.4 and 188.9 deg, an
+imbalance of +0.39 and +0.47 dB and a least gain of 13.63 and 14.58 dB at tt
+and ss_hot_bcs on the rc extraction, and on the regrouped core an imbalance
+of -0.52, -0.59, -0.74, -0.43 and +0.15 dB; the 100 samples of
+imbalance_mismatch span -1.450 to +0.742 dB, 9 outside (the draws change with
+the netlist, as above). A 5 fF capacitor on outp in the netlist alone (scratch) had given
+-0.7 deg and -0.11 to -0.13 dB.
+
+With the phase trim drawn, ``make diag`` gave ss_cold's operating point with
+the bias dead (0 mA, outputs at 14 and 23 mV) and printed its figures as if
+live, since the diag bench alone had neither the live-bias guess nor the
+live-point check. Fix: the diag bench includes both, as the row benches do;
+it then gives the figures of the README's table at every corner again.

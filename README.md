@@ -44,7 +44,7 @@ from the extracted core, the schematic or the model. The datasheet,
 | triode_load | vdd vss outp outn repcg repcs ild iserv srva srvb | R1 of twelve and R2 of thirty 2 um / 0.13 um units, replica loads of twelve and thirty-one units with one slot left idle, the servo (four sense units at each of two currents from ild, an rhigh divider, a two-stage error amplifier, start-up aids), the gate line decoupled to vdd |
 | replica_loop | vdd vss vb1 vb2 repcg repcs iota loopa loopb | CG replica (twelve M1 fingers over Rb), CS replica (24 M2 fingers and two M2c instances), an OTA with a thick-oxide pair, loopa from a compensated divider at 3/5 of the way from iota to its output |
 | bias_gm | vdd vss icg ild iota iserv vb2 rega regb | beta multiplier with an rppd and rsil resistor and low-voltage cascodes, start-up injector, cascoded PMOS outputs (icg's cascode regulated, its loop broken at rega-regb, and ild's cascode on the same gate), the vb2 generator |
-| lna_core | vdd vss rfin outp outn icg ild iota iserv vb2 loopa loopb srva srvb | the four leaves above, 0.55 pF from vb2 to vdd and the kit's p+ antenna diode (dpantenna, 0.45 um square) from vg1 to vdd; drawn (`layout/lna_core.tcl`) |
+| lna_core | vdd vss rfin outp outn icg ild iota iserv vb2 loopa loopb srva srvb | the four leaves above, 0.55 pF from vb2 to vdd, a 2 um MIM phase trim (about 7 fF) from outp to vss, and the kit's p+ antenna diode (dpantenna, 0.45 um square) from vg1 to vdd; drawn (`layout/lna_core.tcl`) |
 | maglessbalun | vdd vss rfin outp outn | lna_core and bias_gm, with loopa joined to loopb, srva to srvb and rega to regb |
 
 `cells/lna_core.spice` holds devices only, for LVS. Schematic runs
@@ -154,27 +154,27 @@ the row benches), and prints, for
 each supply, the drop from its pin to the piece of the net in the core that
 lies furthest from it (a piece past its pin counts negative); the ac bench
 gives the ac rows on the same netlist. On the core as committed (`signoff run signoff/wiring.toml` in the
-clean-clone CI runs at 3388538, 1cc4f6d and eb16ba7, rc extraction; where
-they differ, the range is given):
+clean-clone CI run at f7e0a94, rc extraction):
 
 | Row | tt | ss_hot_bcs | Limit |
 |---|---|---|---|
 | drop_vdd (mV) | 4.98 (a senseb unit's source) | 6.46 (the same) | 10 |
 | drop_vss (mV) | 6.49 (the senseb sink's source) | 8.35 (an Rb unit's end) | 10 |
-| gain (dB) | 13.74 | 14.69 | 13 |
+| gain (dB) | 13.63 | 14.58 | 13 |
 | s11 (dB) | -11.69 | -11.05 | -9 |
-| imbalance (dB) | +0.56 to +0.57 | +0.63 to +0.65 | -1 to 1 |
-| phase (deg) | 185.4 to 185.6 | 189.8 to 189.9 | 170 to 190 |
+| imbalance (dB) | +0.39 | +0.47 | -1 to 1 |
+| phase (deg) | 184.4 | 188.9 | 170 to 190 |
 
 The rc extraction keeps M1, M2 and M2c split finger by finger, since the
 regrouping reads the C-only netlist; the split devices carry a fraction of
 their gate resistance (DR17), so these ac figures are not those of the
-regrouped rows below. The three CI runs, with the same layout, gave ac figures
-0.02 dB and 0.15 deg apart while every C-only figure was the same: the rc
-netlist that signoff extracts splits and names the wiring's pieces and their
-capacitors differently from one run to the next (its line count the same),
-so the rc run is not repeatable to that level; the phase at ss_hot_bcs sits 0.07 to
-0.22 deg inside its limit. The core as first drawn gave 367.8 mV on vdd, 96.7 mV on
+regrouped rows below. Four CI runs of the core before its phase trim, with one layout, gave ac
+figures up to 0.02 dB and 0.26 deg apart while every C-only figure was the
+same: the rc netlist that signoff extracts splits and names the wiring's
+pieces and their capacitors differently from one run to the next (its line
+count the same), so the rc run is not repeatable to that level. Their phase
+at ss_hot_bcs was 189.77 to 190.03 deg, and the last of them failed; the
+7 fF phase trim on outp gives it 1.1 deg of margin (`doc/failures.rst`). The core as first drawn gave 367.8 mV on vdd, 96.7 mV on
 vss and a gain of 6.6 dB at tt on the same run; `doc/failures.rst` gives the
 steps between.
 
@@ -197,7 +197,8 @@ deck's least area (flagged).
 Wiring capacitance of the extracted core (`scripts/wiring.py` on the netlist
 of `signoff extract signoff/lna_core.toml`, all capacitors on the net, to
 ground and to other nets, this tree): rfin 48.2 fF (25.9 fF to vss, 11.0 fF
-to the M2 gate through Cc's plate edges, 5.2 fF to outp), outp 69.7 fF
+to the M2 gate through Cc's plate edges, 5.2 fF to outp), outp 71.0 fF besides
+the phase trim itself
 (36.4 fF to vdd in the load array, 11.7 fF to repcg), outn 66.8 fF (32.8 fF
 to vdd, 8.6 fF to the cascode node, 7.4 fF to senseb). The core as first drawn
 had 44.6, 63.9 and 64.1 fF, and the schematic estimates 20, 15 and 15 fF.
@@ -206,13 +207,13 @@ had 44.6, 63.9 and 64.1 fF, and the schematic estimates 20, 15 and 15 fF.
 
 Each cell gives the extracted core first and the schematic second. The
 extracted figures come from `signoff run signoff/maglessbalun.toml` and
-`signoff run signoff/lna_core.toml` on this tree, the redrawn core (the
-clean-clone CI run at 3388538 gave the same values). lna_core is taken from
+`signoff run signoff/lna_core.toml` in the clean-clone CI run at f7e0a94, the
+redrawn core with its phase trim. lna_core is taken from
 its layout (C only) with the fingers of its multi-finger devices regrouped
 into the schematic's instances (`make extracted`), and bias_gm from its
 schematic, so signoff's own table labels every row "on the schematic". The schematic figures come from
 `signoff sim signoff/maglessbalun.toml ac noise psrr loop startup function
-model --schematic` (the first step of `make results`) on the same tree, with
+model --schematic` (the first step of `make results`) on the same commit, with
 the estimated wire loads of `cells/lna_core_wired.spice`. The corners are tt
 (1.2 V, 27 C), ss_hot (1.08 V, 125 C, passives wcs), ss_cold (1.08 V, -40 C,
 wcs), ss_hot_bcs (1.08 V, 125 C, bcs) and ff_cold (1.32 V, -40 C, bcs). A row
@@ -221,28 +222,28 @@ with samples gives the range of 20 fixed-seed mismatch samples at each corner
 
 | Row | Limit | tt | ss_hot | ss_cold | ss_hot_bcs | ff_cold | Status (extracted) |
 |---|---|---|---|---|---|---|---|
-| nf (dB) | at most 4.5 | 6.39 / 6.66 | 7.42 / 7.72 | 5.48 / 5.76 | 7.33 / 7.54 | 5.74 / 6.00 | open |
-| gain (dB) | at least 13 | 14.05 / 14.02 | 13.52 / 13.54 | 14.14 / 14.14 | 14.77 / 14.75 | 13.83 / 13.74 | met |
-| s11 (dB) | at most -9 | -13.66 / -12.32 | -13.08 / -11.61 | -13.56 / -11.93 | -13.08 / -12.24 | -13.87 / -12.86 | met |
-| imbalance (dB) | -1 to 1 | -0.34 / +0.23 | -0.38 / +0.29 | -0.52 / +0.12 | -0.27 / +0.30 | +0.28 / +0.71 | met |
-| phase (deg) | 170 to 190 | 176.8 / 182.2 | 181.2 / 186.7 | 177.5 / 182.9 | 179.8 / 184.7 | 173.8 / 178.8 | met |
-| psrr at 100 MHz, 20 samples (dB) | at least 26 | 29.09 / 27.57 | 28.31 / 28.52 | 29.27 / 28.97 | 29.62 / 28.74 | 29.26 / 27.81 | met |
+| nf (dB) | at most 4.5 | 6.39 / 6.65 | 7.43 / 7.71 | 5.48 / 5.75 | 7.34 / 7.54 | 5.74 / 5.99 | open |
+| gain (dB) | at least 13 | 13.95 / 13.94 | 13.41 / 13.44 | 14.02 / 14.04 | 14.68 / 14.69 | 13.75 / 13.68 | met |
+| s11 (dB) | at most -9 | -13.60 / -12.27 | -13.06 / -11.59 | -13.52 / -11.89 | -13.02 / -12.18 | -13.80 / -12.79 | met |
+| imbalance (dB) | -1 to 1 | -0.52 / +0.09 | -0.59 / +0.12 | -0.74 / -0.06 | -0.43 / +0.18 | +0.15 / +0.61 | met |
+| phase (deg) | 170 to 190 | 175.7 / 181.2 | 180.1 / 185.6 | 176.3 / 181.9 | 178.8 / 183.8 | 172.8 / 177.9 | met |
+| psrr at 100 MHz, 20 samples (dB) | at least 26 | 28.78 / 27.66 | 27.88 / 28.43 | 28.22 / 28.50 | 29.30 / 28.60 | 28.77 / 27.98 | met |
 | loop_pm, the worst loop (deg) | at least 50 | 70.0 / 71.2 | 75.3 / 76.4 | 67.3 / 68.8 | 81.2 / 81.9 | 64.4 / 65.5 | met |
 | power (mW) | at most 20 | 12.24 / 12.24 |  |  |  |  | met |
-| function gain at 4 GHz (dB) | at least 13 | 14.85 / 14.83 | 14.47 / 14.49 | 15.10 / 15.12 | 15.64 / 15.63 | 14.45 / 14.36 | met |
+| function gain at 4 GHz (dB) | at least 13 | 14.77 / 14.76 | 14.37 / 14.41 | 14.99 / 15.03 | 15.56 / 15.57 | 14.38 / 14.31 | met |
 | startup_time (us) | at most 20 | 4.6 / 4.6 | 19.6 / 19.4 | 11.5 / 11.4 | 35.9 / 35.8 | 3.3 / 3.3 | open at ss_hot_bcs |
 | startup_level | 0.95 to 1.05 | 1.000 / 1.000 | 1.000 / 1.000 | 1.001 / 1.001 | 1.000 / 1.000 | 1.000 / 1.000 | met |
-| imbalance, 20 samples (dB) | -1 to 1 | -1.46 to +0.19 / -0.40 to +1.00 | -1.20 to +0.10 / -0.20 to +0.87 | -1.64 to +0.10 / -0.28 to +0.97 | -0.98 to +0.18 / -0.20 to +0.87 | -1.04 to +0.85 / +0.03 to +1.57 | open (8 of 100 outside) |
-| phase, 20 samples (deg) | 170 to 190 | 175.3 to 180.6 / 180.2 to 183.6 | 180.0 to 185.0 / 184.5 to 188.2 | 175.7 to 182.3 / 180.3 to 184.9 | 178.6 to 183.0 / 182.8 to 186.4 | 172.2 to 176.6 / 177.5 to 180.2 | met |
-| model_gain (dB) | -1 to 1 | -0.16 / -0.27 | -0.19 / -0.29 | -0.16 / -0.27 | -0.19 / -0.31 | -0.12 / -0.23 | met |
-| core_gain, `signoff/lna_core.toml` (dB) | at least 13 | 14.87 / 15.14 | 14.50 / 14.88 | 15.11 / 15.51 | 15.66 / 15.92 | 14.46 / 14.58 | met |
+| imbalance, 20 samples (dB) | -1 to 1 | -1.23 to +0.03 / -0.52 to +0.91 | -1.13 to -0.17 / -0.36 to +0.75 | -1.45 to -0.18 / -0.45 to +0.82 | -0.93 to -0.08 / -0.31 to +0.76 | -0.64 to +0.74 / -0.04 to +1.49 | open (9 of 100 outside) |
+| phase, 20 samples (deg) | 170 to 190 | 174.5 to 178.0 / 179.6 to 182.8 | 178.8 to 182.4 / 183.7 to 187.1 | 174.9 to 178.8 / 179.7 to 183.7 | 177.8 to 181.1 / 181.9 to 185.4 | 171.2 to 174.6 / 176.8 to 179.6 | met |
+| model_gain (dB) | -1 to 1 | -0.16 / -0.26 | -0.18 / -0.29 | -0.16 / -0.27 | -0.19 / -0.30 | -0.12 / -0.22 | met |
+| core_gain, `signoff/lna_core.toml` (dB) | at least 13 | 14.78 / 15.07 | 14.39 / 14.80 | 15.00 / 15.42 | 15.59 / 15.86 | 14.39 / 14.53 | met |
 | psrr_swept, 100 kHz to 1 GHz (dB, stretch) | at least 26 | 16.4 / 16.2 | 13.7 / 14.4 | 15.8 / 15.9 | 10.1 / 10.6 | 17.9 / 18.6 | missed |
 
 core_gain comes from `signoff run signoff/lna_core.toml` (extracted) and
 `signoff sim signoff/lna_core.toml core --schematic`; that configuration's
 schematic holds no wire loads, since LVS reads it. Of the stretch rows,
 nf_typ is missed at 6.39 dB against 3 dB, iip3, from the model, is met at
--5.3, -3.9, -6.5, -2.2 and -5.8 dBm, and psrr_swept is missed at every
+-5.3, -3.9, -6.5, -2.1 and -5.8 dBm, and psrr_swept is missed at every
 corner, worst at 0.5 to 0.9 MHz. model_gain and iip3 are figures of the
 model bench in the same run (see the Model section); the model is fitted to
 and judged against the extracted circuit. Every open row, with its reason, is
@@ -251,11 +252,14 @@ out_of_reach records as sentences, while signoff reads each entry as the path
 of a record file, so it reports the row as an error (no such file) under its
 pending entry.
 
-The balance was centred on the core as first drawn. The redraw moved the
-extracted imbalance by -0.08 to -0.11 dB at each corner, the gain by -0.07 to -0.10 dB and S11 by 0.12 to 0.16 dB (against the clean-clone run at 2fce2ad, before the redraw:
--0.25, -0.28, -0.41, -0.18 and +0.36 dB of imbalance, a least gain of
-13.62 dB), so the schematic, whose wire loads are estimates, reads 0.4 to 0.7 dB higher in imbalance. The extracted core has 0.03 dB more gain than the
-schematic and 0.3 dB less noise at tt, and 0.8 to 1.6 dB better S11.
+The balance was centred on the core as first drawn. The redraw and the phase
+trim moved the extracted imbalance by -0.21 to -0.33 dB at each corner, the
+gain by -0.15 to -0.22 dB and S11 by 0.14 to 0.23 dB (against the clean-clone
+run at 2fce2ad, before the redraw: -0.25, -0.28, -0.41, -0.18 and +0.36 dB of
+imbalance, a least gain of 13.62 dB); the trim's own share is given in
+`doc/failures.rst`. The schematic, whose wire loads are estimates, reads 0.5
+to 0.7 dB higher in imbalance. The extracted core has 0.01 dB more gain than
+the schematic and 0.3 dB less noise at tt, and 0.8 to 1.6 dB better S11.
 
 ### Split netlist
 
@@ -270,16 +274,17 @@ configuration that names `build/extracted/lna_core.spice`, nominal sample):
 
 | Row | tt | ss_hot | ss_cold | ss_hot_bcs | ff_cold |
 |---|---|---|---|---|---|
-| nf (dB) | 6.28 | 7.28 | 5.38 | 7.19 | 5.67 |
-| gain (dB) | 14.54 | 14.01 | 14.66 | 15.31 | 14.29 |
-| s11 (dB) | -10.72 | -10.53 | -10.67 | -10.12 | -10.66 |
-| imbalance (dB) | +0.60 | +0.57 | +0.52 | +0.78 | +1.15 |
-| phase (deg) | 183.7 | 187.7 | 184.2 | 187.1 | 181.3 |
+| nf (dB) | 6.29 | 7.29 | 5.39 | 7.19 | 5.67 |
+| gain (dB) | 14.44 | 13.89 | 14.53 | 15.21 | 14.21 |
+| s11 (dB) | -10.72 | -10.55 | -10.68 | -10.11 | -10.64 |
+| imbalance (dB) | +0.42 | +0.35 | +0.29 | +0.62 | +1.02 |
+| phase (deg) | 182.4 | 186.3 | 182.9 | 185.9 | 180.1 |
 
-The split netlist reads about 1 dB higher in imbalance, 7 deg more in phase
+The split netlist reads about 1 dB higher in imbalance, 6 to 7 deg more in phase
 and 0.1 dB lower in NF, with 2.5 to 3.2 dB worse S11, and misses the
 imbalance at ff_cold. The 16 fF trim on outp
-that had centred the balance on it is gone. On the regrouped netlist the
+that had centred the balance on it is gone; the 7 fF MIM on outp now is a
+phase trim for the rc extraction (`doc/failures.rst`). On the regrouped netlist the
 balance is centred by the CS replica instead, with one of its thirty-two
 units left idle in its slot (`doc/failures.rst` gives the attempts).
 
@@ -308,7 +313,7 @@ operating point lies 3.5 mV from where the supply ramp ends.
 The servo holds its range at every corner at the nominal supply except
 ss_hot_bcs. There the gate line is clamped at vss by design: the loads are
 fully on and their resistance is set by the overdrive alone, the servo's
-loop gain is 13.6 dB, and the ac rows still hold (imbalance -0.27 dB, phase 179.8 deg, least gain 14.77 dB, S11 -13.08 dB). The bias takes three quarters
+loop gain is 13.6 dB, and the ac rows still hold (imbalance -0.43 dB, phase 178.8 deg, least gain 14.68 dB, S11 -13.02 dB). The bias takes three quarters
 of its resistor in rsil, so that the current rises less at 125 C, and three
 shares of rsil were tried without giving ss_hot_bcs a loop at 0.9 vdd
 (`doc/failures.rst`). The range of 100 mV at 0.9 vdd and a row holding every
@@ -319,11 +324,11 @@ With the gate line clamped, OUTP falls faster than vdd over the last tenth of
 the ramp and M1's drain conductance moves I1. At ss_hot, where the servo now
 keeps its loop, it is 19.6 us.
 
-The sampled imbalance misses in 8 samples of 100 on the redrawn core, worst
--1.639 dB at ss_cold (sample 6), and reaches +0.854 dB at ff_cold; the
-nominal balance spans -0.52 to +0.28 dB over the corners and the samples add
-0.44 dB of sigma at tt. Runs with the kit's mismatch switched off group by
-group (`doc/failures.rst`, Balance under mismatch on the redrawn core) put
+The sampled imbalance misses in 9 samples of 100 on the redrawn core, worst
+-1.450 dB at ss_cold (sample 6), and reaches +0.742 dB at ff_cold; the
+nominal balance spans -0.74 to +0.15 dB over the corners. Before the phase
+trim the samples added 0.44 dB of sigma at tt, and runs with the kit's
+mismatch switched off group by group (`doc/failures.rst`, Balance under mismatch on the redrawn core) put
 0.38 dB of that sigma on M2, which the replica loop biases by voltage, on the
 CG and CS replicas and on their loads: random errors, which placement in
 common centroid does not change. With those devices' mismatch off the
@@ -446,11 +451,11 @@ runner have known-answer and bad-input tests (`tests/test_modelfit.py`,
 `tests/test_model_bench.py`), and the compiled model is checked against its
 own equations on a card of round values.
 
-On the redrawn core (the CI run at 3388538) the model's gain is 0.12 to
+On the redrawn core (the CI run at f7e0a94) the model's gain is 0.12 to
 0.19 dB below the whole circuit's at the five corners, and its IIP3 is
--5.3 dBm at tt (-2.2 to -6.5 dBm over the corners). The core block's own
+-5.3 dBm at tt (-2.1 to -6.5 dBm over the corners). The core block's own
 two-tone run, with the outputs unloaded, gives -6.1 dBm at tt (-2.9 to
--7.5 dBm), so the model reads 0.7 to 0.9 dB higher than the block. The model bench takes about
+-7.4 dBm), so the model reads 0.7 to 0.9 dB higher than the block. The model bench takes about
 a minute a corner.
 
 The planted fault `tests/faults/bias_lines_crossed.patch` crosses icg and ild
@@ -508,12 +513,12 @@ signoff` and schematic runs that it starts, and `make datasheet` builds
 layout, runs the rule measurement and `signoff run` on each configuration in
 `signoff/`, and prints `signoff/pending`.
 
-The whole of `.ci/run` on a clean clone, with an empty HOME, took 15 min 26 s
-on 8 cores at 3388538, the redrawn core, with no other job on the machine
-(318 tests), 15 min 23 s at 1cc4f6d and 16 min 31 s at eb16ba7 (the spec
-check 626 s there). The spec check of `signoff/maglessbalun.toml` took 561 s (five
+The whole of `.ci/run` on a clean clone, with an empty HOME, took 13 min 53 s
+on 8 cores at f7e0a94, the redrawn core with its phase trim, with no other
+job on the machine (318 tests); runs of the core before the trim took 15 min
+23 s to 16 min 31 s. The spec check of `signoff/maglessbalun.toml` took 515 s (five
 corners, 200 mismatch runs of the ac and psrr benches, the model bench at
-each corner) and its fault reruns 105 s; `signoff/wiring.toml` took 163 s
+each corner) and its fault reruns 95 s; `signoff/wiring.toml` took 132 s
 (the rc extraction, the drops and ac benches at two corners), and
 `signoff/lna_core.toml`, the layout, the rule measurement and the antenna
 deck about a minute together. At tt with one thread a run (`signoff sim`,
@@ -552,14 +557,14 @@ ngspice 45 reads an instance temperature about 27 K high for noise.
 resistive pad of 3 and 6 dB at -40 and 125 C, and finds F = 1 + (L - 1) T /
 290 K within 0.01 dB.
 
-The ac, noise, psrr and sweep benches take the live bias point as the
+The ac, noise, psrr, sweep and diag benches take the live bias point as the
 starting guess of their operating point (`benches/live_bias.inc`, the
 nodesets of the start-up bench): on the extracted core one mismatch sample
 at ff_cold otherwise settled in the bias's dead state. The guess also puts
 loopa at 0.6 V and the servo's gate line at 0.15 V, since the planted
 bias_lines_crossed fault otherwise settled at ss_cold with both outputs near
 vss. The ac, noise, psrr,
-loop and sweep benches include `benches/live_op.inc`,
+loop, sweep and diag benches and the drops bench include `benches/live_op.inc`,
 which checks that the operating point is the one that the end of a 40 us
 supply ramp reaches (outp, outn and loopa within 2 mV, and srva and rega in the
 loop bench), and prints an error and no figure otherwise; a net that is not
