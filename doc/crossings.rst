@@ -14,7 +14,8 @@ not in CI:
 ``signoff/crossings/crossings.toml`` defines the two corners, with lna_core
 from its layout and its fingers regrouped (``make extracted``) as in
 ``signoff/maglessbalun.toml``. The figures below are from that run on the
-extracted core of this tree (bias_gm from its schematic), nominal sample.
+extracted core of this tree, with its supply grid, antenna diode and phase
+trim drawn (bias_gm from its schematic), nominal sample.
 
 .. list-table::
    :header-rows: 1
@@ -31,20 +32,20 @@ extracted core of this tree (bias_gm from its schematic), nominal sample.
    * - ss_cold_bcs
      - ss, 1.08 V, -40 C, bcs
      - 10.76
-     - 15.24
-     - -13.73
-     - -0.11
-     - 175.4
-     - 83.3, 60.7, 86.5
+     - 15.05
+     - -13.50
+     - -0.37
+     - 173.9
+     - 83.3, 61.4, 86.5
      - 79
    * - ff_hot_low
      - ff, 1.08 V, 125 C, bcs
      - 14.14
-     - 13.86
-     - -13.50
-     - +0.31
-     - 177.8
-     - 82.5, 71.5, 89.5
+     - 13.71
+     - -13.27
+     - +0.12
+     - 176.3
+     - 82.5, 71.9, 89.5
      - 187
 
 Both crossings hold every limit of the specification's rows that these
@@ -52,3 +53,8 @@ benches measure, and every loop keeps 25 dB or more of low-frequency gain.
 The bias bench holds its outputs there (icg of 118 and 154 uA). At
 ss_cold_bcs the servo's gate line is 79 mV from vss at the nominal supply,
 under the 100 mV of range that the load servo is meant to keep.
+
+No mismatch samples were run at the crossings. At ss_cold_bcs the nominal
+imbalance, -0.37 dB, is 0.63 dB inside the 1 dB limit; the imbalance_mismatch
+samples at the five corners spread with a sigma of 0.25 to 0.39 dB
+(``doc/mismatch.rst``, ``signoff run``).
