@@ -55,6 +55,6 @@ ss_cold_bcs the servo's gate line is 79 mV from vss at the nominal supply,
 under the 100 mV of range that the load servo is meant to keep.
 
 No mismatch samples were run at the crossings. At ss_cold_bcs the nominal
-imbalance, -0.37 dB, is 0.63 dB inside the 1 dB limit; the imbalance_mismatch
-samples at the five corners spread with a sigma of 0.25 to 0.39 dB
-(``doc/mismatch.rst``, ``signoff run``).
+imbalance, -0.37 dB, is 0.63 dB inside the 1 dB limit; the spread of the
+imbalance_mismatch samples at the five corners, on the extracted core in
+``signoff run``, is in ``doc/mismatch.rst``.
